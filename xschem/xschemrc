@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+# xschemrc  Project library on top of the kit's set-up
+# ----------------------------------------------------------------------
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set undo_type memory
+set top_is_subckt 1
