@@ -13,13 +13,13 @@ C {ipin.sym} -300 20 0 0 {name=p4 lab=clkb}
 C {iopin.sym} -300 60 0 0 {name=p5 lab=well}
 C {iopin.sym} -300 100 0 0 {name=p6 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {unit: 2 um LVT at 0.15 um, about 1.1 kohm at 0.9 V ss_cold} 40 -10 0 0 0.2 0.2 {}
+T {unit: 2 um LVT at 0.15 um, 0.69 kohm at tt and 2.5 kohm at ss_cold at 0.9 V} 40 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=well}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {pfet twice the nfet width for holes; L 0.35 is the LVT pfet minimum} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pfet four times the nfet width: it carries the upper half of the range; L 0.35 is the LVT pfet minimum} 40 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=clkb}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=b}

@@ -1,0 +1,295 @@
+* ota_loop.sp  Loop gain of ota1 and ota2 in their integrator loads
+
+* ----------------------------------------------------------------------
+* Supplies, references and static clock levels
+* ----------------------------------------------------------------------
+vvdda  vdda 0 {vdd}
+vhi    hi   0 {vddd}
+vlo    lo   0 0
+vvcm   vcmsrc 0 0.9
+vfar   vfar 0 0.9
+
+* ----------------------------------------------------------------------
+* OTA with its test fixtures
+* ----------------------------------------------------------------------
+* ibias comes from an ideal 10 uA source here, in place of the bias block.
+* Differential loop: series voltage (vac) and shunt current (iac) injection
+* at the inputs, combined after the run. Common-mode loop: current into the
+* CMFB sense node, once live and once with the CMFB mirror gate held at AC
+* ground (cdead), for the impedance ratio of Blackman.
+* The level-shift and CMFB sense nodes have no DC path. A 1 GOhm hold ties
+* each to the voltage its refresh capacitor sets, so the AC operating point
+* is the switched steady state (checked by the transient below).
+.subckt dut1 sp sn gp gn outp outn ph1s ph1bs ph2s ph2bs vcmsrc vdda vss
++ vac=0 iac=0 cac=0 cdead=1f rhold=1e9
+vsup   vdda vo 0
+iib    vdda ib dc 10u
+rvcm   vcmsrc vcm 1k
+rph1   ph1s  ph1  1k
+rph1b  ph1bs ph1b 1k
+rph2   ph2s  ph2  1k
+rph2b  ph2bs ph2b 1k
+xo     gp gn outp outn vcm ph1 ph1b ph2 ph2b ib vo vss ota1
+
+vip    gp sp dc 0 ac {vac/2}
+vin    gn sn dc 0 ac {vac/2} 180
+iip    vss gp dc 0 ac {iac/2}
+iin    vss gn dc 0 ac {iac/2} 180
+icm    vss xo.cmc dc 0 ac {cac}
+cdead  xo.cmg vss {cdead}
+
+rhlsp  xo.ngp hlsp {rhold}
+rhlsn  xo.ngn hlsn {rhold}
+rhcm   xo.cmc hcm  {rhold}
+bhlsp  hlsp vss v = v(xo.o1p) - v(xo.vbpo) + v(xo.vbno)
+bhlsn  hlsn vss v = v(xo.o1n) - v(xo.vbpo) + v(xo.vbno)
+bhcm   hcm  vss v = (v(outp) + v(outn)) / 2 - v(vcm) + v(xo.vcmb)
+.ends
+
+.subckt dut2 sp sn gp gn outp outn ph1s ph1bs ph2s ph2bs vcmsrc vdda vss
++ vac=0 iac=0 cac=0 cdead=1f rhold=1e9
+vsup   vdda vo 0
+iib    vdda ib dc 10u
+rvcm   vcmsrc vcm 1k
+rph1   ph1s  ph1  1k
+rph1b  ph1bs ph1b 1k
+rph2   ph2s  ph2  1k
+rph2b  ph2bs ph2b 1k
+xo     gp gn outp outn vcm ph1 ph1b ph2 ph2b ib vo vss ota2
+
+vip    gp sp dc 0 ac {vac/2}
+vin    gn sn dc 0 ac {vac/2} 180
+iip    vss gp dc 0 ac {iac/2}
+iin    vss gn dc 0 ac {iac/2} 180
+icm    vss xo.cmc dc 0 ac {cac}
+cdead  xo.cmg vss {cdead}
+
+rhlsp  xo.ngp hlsp {rhold}
+rhlsn  xo.ngn hlsn {rhold}
+rhcm   xo.cmc hcm  {rhold}
+bhlsp  hlsp vss v = v(xo.o1p) - v(xo.vbpo) + v(xo.vbno)
+bhlsn  hlsn vss v = v(xo.o1n) - v(xo.vbpo) + v(xo.vbno)
+bhcm   hcm  vss v = (v(outp) + v(outn)) / 2 - v(vcm) + v(xo.vcmb)
+.ends
+
+* ----------------------------------------------------------------------
+* Integrator loads, switches held on
+* ----------------------------------------------------------------------
+* Far plates sit on the stiff vfar node, which stands for AC ground.
+* The 1 GOhm from each summing node to vfar only sets its DC level.
+.subckt swpair a b on off vfar vdda c=1 ms=1
+xs1    a  t1 on off vfar vdda swtg m={ms}
+xs2    t2 b  on off vfar vdda swtg m={ms}
+xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
+.ends
+
+* integration: Ci, summing node with Cs Cdac Cd Cc, next-stage load
+.subckt int2 outp outn sp sn on off vfar vdda vss wci=35.36 wsum=61.4 wout=33.91 msum=10 mout=4 cpar=0.15p
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
+xsp    sp vfar on off vfar vdda swpair c={wsum} ms={msum}
+xsn    sn vfar on off vfar vdda swpair c={wsum} ms={msum}
+xop    vfar outp on off vfar vdda swpair c={wout} ms={mout}
+xon    vfar outn on off vfar vdda swpair c={wout} ms={mout}
+cpsp   sp vss {cpar}
+cpsn   sn vss {cpar}
+rdcp   sp vfar 1e9
+rdcn   sn vfar 1e9
+.ends
+
+* sampling: Ci only at the summing node, Cd Cc and next stage at the output
+.subckt int1 outp outn sp sn on off vfar vdda vss wci=35.36 wcd=46.21 wcc=29.75 wcg=10.95 mcd=10 mcc=4 mcg=1 cpar=0.15p cwire=0.3p
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
+xdp    vfar outp on off vfar vdda swpair c={wcd} ms={mcd}
+xdn    vfar outn on off vfar vdda swpair c={wcd} ms={mcd}
+xcp    vfar outp on off vfar vdda swpair c={wcc} ms={mcc}
+xcn    vfar outn on off vfar vdda swpair c={wcc} ms={mcc}
+xgp    vfar outp on off vfar vdda swpair c={wcg} ms={mcg}
+xgn    vfar outn on off vfar vdda swpair c={wcg} ms={mcg}
+cpsp   sp vss {cpar}
+cpsn   sn vss {cpar}
+cwp    outp vss {cwire}
+cwn    outn vss {cwire}
+rdcp   sp vfar 1e9
+rdcn   sn vfar 1e9
+.ends
+
+* ----------------------------------------------------------------------
+* ota1, phase 2 (integration)
+* ----------------------------------------------------------------------
+xa_v  a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on lo hi hi lo vcmsrc vdda 0 dut1 vac=1 cac=1
+xla_v a_v_op a_v_on a_v_sp a_v_sn hi lo vfar vdda 0 int2
+xa_i  a_i_sp a_i_sn a_i_gp a_i_gn a_i_op a_i_on lo hi hi lo vcmsrc vdda 0 dut1 iac=1
+xla_i a_i_op a_i_on a_i_sp a_i_sn hi lo vfar vdda 0 int2
+xa_d  a_d_sp a_d_sn a_d_gp a_d_gn a_d_op a_d_on lo hi hi lo vcmsrc vdda 0 dut1 cac=1 cdead=1
+xla_d a_d_op a_d_on a_d_sp a_d_sn hi lo vfar vdda 0 int2
+
+* ----------------------------------------------------------------------
+* ota1, phase 1 (sampling)
+* ----------------------------------------------------------------------
+xb_v  b_v_sp b_v_sn b_v_gp b_v_gn b_v_op b_v_on hi lo lo hi vcmsrc vdda 0 dut1 vac=1 cac=1
+xlb_v b_v_op b_v_on b_v_sp b_v_sn hi lo vfar vdda 0 int1
+xb_i  b_i_sp b_i_sn b_i_gp b_i_gn b_i_op b_i_on hi lo lo hi vcmsrc vdda 0 dut1 iac=1
+xlb_i b_i_op b_i_on b_i_sp b_i_sn hi lo vfar vdda 0 int1
+xb_d  b_d_sp b_d_sn b_d_gp b_d_gn b_d_op b_d_on hi lo lo hi vcmsrc vdda 0 dut1 cac=1 cdead=1
+xlb_d b_d_op b_d_on b_d_sp b_d_sn hi lo vfar vdda 0 int1
+
+* ----------------------------------------------------------------------
+* ota2, phase 2 (integration)
+* ----------------------------------------------------------------------
+.param w2ci=17.32 w2sum=30.66 w2out=17.32
+xc_v  c_v_sp c_v_sn c_v_gp c_v_gn c_v_op c_v_on lo hi hi lo vcmsrc vdda 0 dut2 vac=1 cac=1
+xlc_v c_v_op c_v_on c_v_sp c_v_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+xc_i  c_i_sp c_i_sn c_i_gp c_i_gn c_i_op c_i_on lo hi hi lo vcmsrc vdda 0 dut2 iac=1
+xlc_i c_i_op c_i_on c_i_sp c_i_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+xc_d  c_d_sp c_d_sn c_d_gp c_d_gn c_d_op c_d_on lo hi hi lo vcmsrc vdda 0 dut2 cac=1 cdead=1
+xlc_d c_d_op c_d_on c_d_sp c_d_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+
+* ----------------------------------------------------------------------
+* ota2, phase 1 (sampling), comparator input as 20 fF of wiring
+* ----------------------------------------------------------------------
+.param w2cd=28.28
+xd_v  d_v_sp d_v_sn d_v_gp d_v_gn d_v_op d_v_on hi lo lo hi vcmsrc vdda 0 dut2 vac=1 cac=1
+xld_v d_v_op d_v_on d_v_sp d_v_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+xd_i  d_i_sp d_i_sn d_i_gp d_i_gn d_i_op d_i_on hi lo lo hi vcmsrc vdda 0 dut2 iac=1
+xld_i d_i_op d_i_on d_i_sp d_i_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+xd_d  d_d_sp d_d_sn d_d_gp d_d_gn d_d_op d_d_on hi lo lo hi vcmsrc vdda 0 dut2 cac=1 cdead=1
+xld_d d_d_op d_d_on d_d_sp d_d_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+
+* ----------------------------------------------------------------------
+* ota1 with running clocks, phase-2 load
+* ----------------------------------------------------------------------
+* The holds stay, but at 1 GOhm they are a thousand times weaker than the
+* refresh capacitors, so any error in them shows up as drift.
+* 13 MHz, ph1 in the first half, about 1 ns of non-overlap on each edge
+.param tclk=76.923n
+vph1   t_ph1  0 pulse(0 {vddd} 1n   0.5n 0.5n 36.46n {tclk})
+vph1b  t_ph1b 0 pulse({vddd} 0 1n   0.5n 0.5n 36.46n {tclk})
+vph2   t_ph2  0 pulse(0 {vddd} 39.46n 0.5n 0.5n 36.46n {tclk})
+vph2b  t_ph2b 0 pulse({vddd} 0 39.46n 0.5n 0.5n 36.46n {tclk})
+xt    t_sp t_sn t_gp t_gn t_op t_on t_ph1 t_ph1b t_ph2 t_ph2b vcmsrc vdda 0 dut1
+xlt   t_op t_on t_sp t_sn hi lo vfar vdda 0 int2
+
+.control
+save a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on a_i_sp a_i_sn a_i_gp a_i_gn xa_v.xo.cmc xa_d.xo.cmc
+save b_v_sp b_v_sn b_v_gp b_v_gn b_i_sp b_i_sn b_i_gp b_i_gn xb_v.xo.cmc xb_d.xo.cmc
+save c_v_sp c_v_sn c_v_gp c_v_gn c_i_sp c_i_sn c_i_gp c_i_gn xc_v.xo.cmc xc_d.xo.cmc
+save d_v_sp d_v_sn d_v_gp d_v_gn d_i_sp d_i_sn d_i_gp d_i_gn xd_v.xo.cmc xd_d.xo.cmc
+save v.xa_i.vip#branch v.xa_i.vin#branch v.xb_i.vip#branch v.xb_i.vin#branch
+save v.xc_i.vip#branch v.xc_i.vin#branch v.xd_i.vip#branch v.xd_i.vin#branch
+save xa_v.xo.o1p xa_v.xo.ngp @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
+save xt.xo.o1p xt.xo.ngp @m.xt.xo.xmpo1.msky130_fd_pr__pfet_01v8[id] v.xt.vsup#branch
+
+* operating point that the AC runs use
+op
+let ls_op_mv = 1e3 * (v(xa_v.xo.o1p) - v(xa_v.xo.ngp))
+let iq_op_ua = 1e6 * @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
+echo "ls_op_mv = $&ls_op_mv"
+echo "iq_op_ua = $&iq_op_ua"
+
+ac dec 40 10 3g
+
+* differential loop gain, T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tva = -(v(a_v_sp) - v(a_v_sn)) / (v(a_v_gp) - v(a_v_gn))
+let iya = i(v.xa_i.vip) - i(v.xa_i.vin)
+let tia = iya / (1 - iya)
+let ta = (tva * tia - 1) / (tva + tia + 2)
+let tvb = -(v(b_v_sp) - v(b_v_sn)) / (v(b_v_gp) - v(b_v_gn))
+let iyb = i(v.xb_i.vip) - i(v.xb_i.vin)
+let tib = iyb / (1 - iyb)
+let tb = (tvb * tib - 1) / (tvb + tib + 2)
+let tvc = -(v(c_v_sp) - v(c_v_sn)) / (v(c_v_gp) - v(c_v_gn))
+let iyc = i(v.xc_i.vip) - i(v.xc_i.vin)
+let tic = iyc / (1 - iyc)
+let tc = (tvc * tic - 1) / (tvc + tic + 2)
+let tvd = -(v(d_v_sp) - v(d_v_sn)) / (v(d_v_gp) - v(d_v_gn))
+let iyd = i(v.xd_i.vip) - i(v.xd_i.vin)
+let tid = iyd / (1 - iyd)
+let td = (tvd * tid - 1) / (tvd + tid + 2)
+
+* common-mode loop gain from the sense-node impedance, live over dead
+let ca = v(xa_d.xo.cmc) / v(xa_v.xo.cmc) - 1
+let cb = v(xb_d.xo.cmc) / v(xb_v.xo.cmc) - 1
+let cc = v(xc_d.xo.cmc) / v(xc_v.xo.cmc) - 1
+let cd = v(xd_d.xo.cmc) / v(xd_v.xo.cmc) - 1
+
+let ta_db = db(ta)
+let ta_ph = 180 / pi * cph(ta)
+let tb_db = db(tb)
+let tb_ph = 180 / pi * cph(tb)
+let tc_db = db(tc)
+let tc_ph = 180 / pi * cph(tc)
+let td_db = db(td)
+let td_ph = 180 / pi * cph(td)
+let ca_db = db(ca)
+let ca_ph = 180 / pi * cph(ca)
+let cb_db = db(cb)
+let cb_ph = 180 / pi * cph(cb)
+let cc_db = db(cc)
+let cc_ph = 180 / pi * cph(cc)
+let cd_db = db(cd)
+let cd_ph = 180 / pi * cph(cd)
+let a1_db = db((v(a_v_op) - v(a_v_on)) / (v(a_v_gp) - v(a_v_gn)))
+
+meas ac fa when ta_db=0 fall=1
+meas ac pa find ta_ph when ta_db=0 fall=1
+meas ac fb when tb_db=0 fall=1
+meas ac pb find tb_ph when tb_db=0 fall=1
+meas ac fc when tc_db=0 fall=1
+meas ac pc find tc_ph when tc_db=0 fall=1
+meas ac fd when td_db=0 fall=1
+meas ac pd find td_ph when td_db=0 fall=1
+meas ac fca when ca_db=0 fall=1
+meas ac pca find ca_ph when ca_db=0 fall=1
+meas ac fcb when cb_db=0 fall=1
+meas ac pcb find cb_ph when cb_db=0 fall=1
+meas ac fcc when cc_db=0 fall=1
+meas ac pcc find cc_ph when cc_db=0 fall=1
+meas ac fcd when cd_db=0 fall=1
+meas ac pcd find cd_ph when cd_db=0 fall=1
+meas ac a1dc find a1_db at=10
+
+* phase margin from the phase at crossover folded into -360 to 0
+let pm_a = 180 + pa - 360 * ceil(pa / 360)
+let pm_b = 180 + pb - 360 * ceil(pb / 360)
+let pm_c = 180 + pc - 360 * ceil(pc / 360)
+let pm_d = 180 + pd - 360 * ceil(pd / 360)
+let cm_a = 180 + pca - 360 * ceil(pca / 360)
+let cm_b = 180 + pcb - 360 * ceil(pcb / 360)
+let cm_c = 180 + pcc - 360 * ceil(pcc / 360)
+let cm_d = 180 + pcd - 360 * ceil(pcd / 360)
+echo "ota1 phase 2: ugf $&fa pm $&pm_a, phase 1: ugf $&fb pm $&pm_b"
+echo "ota2 phase 2: ugf $&fc pm $&pm_c, phase 1: ugf $&fd pm $&pm_d"
+echo "cm loops: $&fca $&cm_a, $&fcb $&cm_b, $&fcc $&cm_c, $&fcd $&cm_d"
+compose pm1s values $&pm_a $&pm_b
+compose pm2s values $&pm_c $&pm_d
+compose cms values $&cm_a $&cm_b $&cm_c $&cm_d
+let pm_deg = vecmin(pm1s)
+let pm2_deg = vecmin(pm2s)
+let cm_pm_deg = vecmin(cms)
+let ugf1_mhz = fa / 1e6
+let gain_db = a1dc
+echo "pm_deg = $&pm_deg"
+echo "pm2_deg = $&pm2_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "ugf1_mhz = $&ugf1_mhz"
+echo "gain_db = $&gain_db"
+
+* switched steady state, averaged over the last of 40 clock cycles
+tran 1n 3.077u 2.9u
+let ls = v(xt.xo.o1p) - v(xt.xo.ngp)
+let iq = @m.xt.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
+let idd = i(v.xt.vsup)
+meas tran ls_tran avg ls from=3.0u to=3.077u
+meas tran iq_tran avg iq from=3.0u to=3.077u
+meas tran idd_tran avg idd from=3.0u to=3.077u
+let ls_tran_mv = 1e3 * ls_tran
+let iq_out_ua = 1e6 * iq_tran
+let idd_ua = 1e6 * idd_tran
+
+echo "ls_tran_mv = $&ls_tran_mv"
+echo "iq_out_ua = $&iq_out_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

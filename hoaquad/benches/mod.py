@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------
+# mod.py  Whole-modulator bench: tone, swing and power
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+from hoaquad import CENTRE_BIN, FS, RECORD, SIGNAL_BIN
+from hoaquad.benches.run import ROOT, SimulationError, cpu_minutes, deck, environment, measures, ngspice
+from hoaquad.ngspice import clock_instants, decisions, read_wrdata
+from hoaquad.spectrum import bits_to_levels, complex_record, tone_dbfs
+
+PERIOD   = 1 / FS
+START    = 10e-9
+SETTLING = 40
+REFERENCES = {"vsrefp": 1.15, "vsrefn": 0.65, "vsvcm": 0.9}
+INTEGRATORS = {"i1": ("xdut.i1p", "xdut.i1n"), "q1": ("xdut.q1p", "xdut.q1n"),
+               "i2": ("xdut.i2p", "xdut.i2n"), "q2": ("xdut.q2p", "xdut.q2n")}
+
+
+def first_sample():
+    """Mid phase 1 of the first recorded cycle."""
+    return START + SETTLING * PERIOD + PERIOD / 4
+
+
+def control(vdd, vddd):
+    begin = first_sample() - PERIOD / 4
+    end = first_sample() + (RECORD - 1) * PERIOD + PERIOD / 8
+    nodes = [f"v({node})" for pair in INTEGRATORS.values() for node in pair]
+    supplies = ["i(vvdda)", "i(vvddd)"] + [f"i({name})" for name in REFERENCES]
+    lines = [f".save v(douti) v(doutq) {' '.join(nodes)} {' '.join(supplies)}", ".control",
+             f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 0.5n"]
+    window = f"from={begin:.6e} to={end:.6e}"
+
+    # largest differential output of each integrator
+    for name, (plus, minus) in INTEGRATORS.items():
+        lines += [f"let d_{name} = abs(v({plus}) - v({minus}))", f"meas tran swing_{name} max d_{name} {window}"]
+
+    # supply and reference currents
+    for source in ["vvdda", "vvddd", *REFERENCES]:
+        lines.append(f"meas tran avg_{source} avg i({source}) {window}")
+
+    lines += ["linearize v(douti) v(doutq)", "set wr_vecnames", "set wr_singlescale",
+              "wrdata bits.txt v(douti) v(doutq)", ".endc"]
+    return "\n".join(lines)
+
+
+def figures(folder, log, vdd, vddd):
+    found = measures(log, [f"swing_{name}" for name in INTEGRATORS] + [f"avg_{source}" for source in ["vvdda", "vvddd", *REFERENCES]])
+    data = read_wrdata(Path(folder) / "bits.txt", single_scale=True)
+    instants = clock_instants(first_sample(), PERIOD, RECORD)
+    bits_i = decisions(data["time"], data["v(douti)"], instants, vddd / 2, swing=vddd)
+    bits_q = decisions(data["time"], data["v(doutq)"], instants, vddd / 2, swing=vddd)
+    record = complex_record(bits_to_levels(bits_i), bits_to_levels(bits_q))
+
+    # power delivered by every supply and reference
+    volts = {"vvdda": vdd, "vvddd": vddd} | REFERENCES
+    power = -sum(volts[source] * found[f"avg_{source}"] for source in volts)
+    return {
+        "tone_dbfs": tone_dbfs(record, SIGNAL_BIN),
+        "centre_dbfs": tone_dbfs(record, CENTRE_BIN),
+        "swing_v": max(found[f"swing_{name}"] for name in INTEGRATORS),
+        "power_mw": power * 1e3,
+        **{f"swing_{name}_v": found[f"swing_{name}"] for name in INTEGRATORS},
+    }, record
+
+
+def main():
+    settings = environment()
+    folder = settings["SIGNOFF_DIR"]
+    vdd, vddd = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"])
+    text = deck("hoaquad modulator, test tone", [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                ROOT / "spice" / "hoaquad_core.spice", ROOT / "benches" / "mod.sp"], control(vdd, vddd))
+    log = ngspice(folder, "mod_run", text)
+    values, _ = figures(folder, log, vdd, vddd)
+    values["cpu_minutes"] = cpu_minutes()
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"mod bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

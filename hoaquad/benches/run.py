@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# run.py  ngspice runs of the command benches
+# ----------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# ngspice goes on after these, so they are searched for in its log
+FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The sign-off tool's settings of this run, all required."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by the sign-off tool: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_VDDD": os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"])}
+
+
+def deck(title, includes, body):
+    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes] + [body, ".end", ""]
+    return "\n".join(lines)
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder; return its log. Any error, or a non-zero exit, raises."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failures = FAILURES.findall(log)
+    if done.returncode != 0 or failures:
+        raise SimulationError(f"ngspice failed on {path}: {failures[:2] or done.returncode}")
+    return log
+
+
+def measures(log, names):
+    """Values of ngspice measures, each required exactly once and finite."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?:\s|$)", log)
+        if len(values) != 1:
+            raise SimulationError(f"measure {name}: {len(values)} values in the log, 1 expected")
+        found[name] = float(values[0])
+    return found
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------
+# spectrum.py  Tone, image, rejection and SNDR of complex records
+# ----------------------------------------------------------------------
+
+import numpy as np
+from scipy import signal
+
+# Bins on each side of a coherent tone that carry its window leakage
+LEAKAGE_BINS = {
+    "boxcar":         0,
+    "hann":           1,
+    "blackman":       2,
+    "blackmanharris": 3,
+    "nuttall":        3,
+}
+
+
+# ----------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------
+
+def _array(values, name, kind):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values)
+    if array.dtype == bool or not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"{name} must be numeric, got {array.dtype}")
+    if kind == "real" and np.iscomplexobj(array):
+        raise ValueError(f"{name} must be real")
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        bad = int(np.flatnonzero(~np.isfinite(array))[0])
+        raise ValueError(f"{name} has a non-finite sample at index {bad}")
+    return array.astype(complex if kind == "complex" else float)
+
+
+def _record(x, name="record"):
+    return _array(x, name, "complex")
+
+
+def _same_length(first, second, names):
+    if first.size != second.size:
+        raise ValueError(f"{names[0]} has {first.size} samples and {names[1]} has {second.size}")
+
+
+def _signed_bin(bin, length):
+    """Return bin as a signed index in (-N/2, N/2), refusing DC and Nyquist."""
+    if isinstance(bin, (bool, np.bool_)) or not isinstance(bin, (int, np.integer)):
+        raise ValueError(f"bin must be an integer, got {bin!r}")
+    bin = int(bin)
+    signed = bin - length if bin > length / 2 else bin
+    if bin >= length or signed <= -length / 2 or signed == 0 or 2 * signed == length:
+        raise ValueError(f"bin {bin} is out of range for a {length}-point record "
+                         f"(use 1..{(length - 1) // 2} or its negative)")
+    return signed
+
+
+def _band_edge(bin, length):
+    if isinstance(bin, (int, np.integer)) and not isinstance(bin, (bool, np.bool_)) and bin == 0:
+        return 0
+    return _signed_bin(bin, length)
+
+
+def _spectrum(x):
+    return np.fft.fft(x) / x.size
+
+
+def _decibels(numerator, denominator, what):
+    if numerator == 0 or denominator == 0:
+        raise ValueError(f"{what} has a zero term and cannot be given in dB")
+    return float(20 * np.log10(numerator / denominator))
+
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+
+def bits_to_levels(bits):
+    """Map decisions given as 0/1 or booleans to levels of -1/+1."""
+    if bits is None:
+        raise ValueError("bits are missing")
+    array = np.asarray(bits)
+    if array.dtype != bool and not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"bits must be 0/1 or booleans, got {array.dtype}")
+    if np.iscomplexobj(array):
+        raise ValueError("bits must be real")
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"bits must be a non-empty sequence, got shape {array.shape}")
+    valid = (array == 0) | (array == 1)
+    if not np.all(valid):
+        bad = int(np.flatnonzero(~valid)[0])
+        raise ValueError(f"bit {bad} is {array[bad]!r}, not 0 or 1")
+    return 2.0 * array.astype(float) - 1.0
+
+
+def complex_record(i, q):
+    """Form I + jQ from two real records of equal length."""
+    real = _array(i, "I record", "real")
+    imaginary = _array(q, "Q record", "real")
+    _same_length(real, imaginary, ("I record", "Q record"))
+    return real + 1j * imaginary
+
+
+def difference(on, off):
+    """Complex difference of a stimulus-on record and its stimulus-off twin."""
+    on = _record(on, "on record")
+    off = _record(off, "off record")
+    _same_length(on, off, ("on record", "off record"))
+    return on - off
+
+
+# ----------------------------------------------------------------------
+# Coherent figures, rectangular window
+# ----------------------------------------------------------------------
+
+def tone_amplitude(x, bin):
+    """Complex amplitude of bin (signed, or N - k for negative frequencies).
+
+    The scale is such that exp(j 2 pi k n / N) gives exactly 1 at bin k.
+    """
+    x = _record(x)
+    return complex(_spectrum(x)[_signed_bin(bin, x.size)])
+
+
+def tone_dbfs(x, bin):
+    """Level of bin in dBFS, where a complex tone of amplitude 1 is 0 dBFS."""
+    return _decibels(abs(tone_amplitude(x, bin)), 1.0, f"bin {bin}")
+
+
+def sequences(x, bin):
+    """Complex amplitudes at bin and at its mirror -bin."""
+    x = _record(x)
+    signed = _signed_bin(bin, x.size)
+    spectrum = _spectrum(x)
+    return complex(spectrum[signed]), complex(spectrum[-signed])
+
+
+def image_db(on, off, bin):
+    """Ratio of bin to its mirror in on - off, in dB (positive for a clean rail)."""
+    wanted, image = sequences(difference(on, off), bin)
+    return _decibels(abs(wanted), abs(image), "image ratio")
+
+
+def rejection_db(wanted_on, wanted_off, unwanted_on, unwanted_off, bin):
+    """Output for the wanted stimulus over output for the unwanted one, in dB.
+
+    Each output is the root sum of squares of both sequences at bin, taken
+    from its own on - off difference.
+    """
+    wanted = np.hypot(*map(abs, sequences(difference(wanted_on, wanted_off), bin)))
+    unwanted = np.hypot(*map(abs, sequences(difference(unwanted_on, unwanted_off), bin)))
+    return _decibels(wanted, unwanted, "rejection")
+
+
+# ----------------------------------------------------------------------
+# SNDR of long records
+# ----------------------------------------------------------------------
+
+def sndr_db(x, band, window="blackmanharris", signal_bin=None):
+    """In-band SNDR of a coherent tone, in dB.
+
+    band is (low_bin, high_bin), signed and inclusive. The tone is signal_bin,
+    or the strongest bin of the band when not given. Its power is summed over
+    the bins that a coherent tone reaches through the window (LEAKAGE_BINS on
+    each side), and is divided by the power of every other bin of the band.
+    """
+    x = _record(x)
+    length = x.size
+    if window not in LEAKAGE_BINS:
+        raise ValueError(f"window {window!r} is not one of {sorted(LEAKAGE_BINS)}")
+    spread = LEAKAGE_BINS[window]
+
+    # Band and signal bins
+    try:
+        low, high = band
+    except (TypeError, ValueError):
+        raise ValueError(f"band must be a pair (low_bin, high_bin), got {band!r}") from None
+    low = _band_edge(low, length)
+    high = _band_edge(high, length)
+    if low > high:
+        raise ValueError(f"band low bin {low} is above its high bin {high}")
+    in_band = np.arange(low, high + 1)
+
+    windowed = x * signal.get_window(window, length, fftbins=True)
+    power = np.abs(np.fft.fft(windowed)[in_band]) ** 2
+    if signal_bin is None:
+        centre = int(in_band[np.argmax(power)])
+    else:
+        centre = _signed_bin(signal_bin, length)
+    if centre - spread < low or centre + spread > high:
+        raise ValueError(f"signal bin {centre} and its {spread} leakage bins "
+                         f"do not fit in band {low}..{high}")
+
+    # Signal over the rest of the band
+    is_signal = np.abs(in_band - centre) <= spread
+    if np.all(is_signal):
+        raise ValueError("band holds no bin outside the signal")
+    noise = power[~is_signal].sum()
+    if noise == 0:
+        raise ValueError("band holds no power outside the signal")
+    return float(10 * np.log10(power[is_signal].sum() / noise))

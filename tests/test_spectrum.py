@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------
+# test_spectrum.py  Known answers of the spectrum figures
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from hoaquad.spectrum import (
+    bits_to_levels,
+    complex_record,
+    difference,
+    image_db,
+    rejection_db,
+    sequences,
+    sndr_db,
+    tone_dbfs,
+)
+
+RECORD     = 512
+SIGNAL_BIN = 194
+CENTRE_BIN = 192
+
+n = np.arange(RECORD)
+
+
+def tone(amplitude, bin, length=RECORD, phase=0.0):
+    index = np.arange(length)
+    return amplitude * np.exp(1j * (2 * np.pi * bin * index / length + phase))
+
+
+def imbalanced(x, ratio_db, image_phase=0.7):
+    # x -> x + b conj(x), a known I/Q imbalance with |1 / b| = image ratio
+    factor = 10 ** (-ratio_db / 20) * np.exp(1j * image_phase)
+    return x + factor * np.conj(x)
+
+
+# ----------------------------------------------------------------------
+# Levels and scale
+# ----------------------------------------------------------------------
+
+def test_bits_map_to_levels():
+    # 0 -> -1, 1 -> +1, booleans likewise
+    assert bits_to_levels([0, 1, 1, 0]).tolist() == [-1.0, 1.0, 1.0, -1.0]
+    assert bits_to_levels(np.array([True, False])).tolist() == [1.0, -1.0]
+
+
+@pytest.mark.parametrize("bits", [[0, 2], [0.5, 1], [-1, 1], [0, np.nan], [], ["0", "1"], None])
+def test_bits_refuse_other_values(bits):
+    with pytest.raises(ValueError):
+        bits_to_levels(bits)
+
+
+def test_full_scale_and_half_scale():
+    # Amplitude 1 reads 0 dBFS and amplitude 0.5 reads -6.02 dBFS
+    assert tone_dbfs(tone(1.0, SIGNAL_BIN), SIGNAL_BIN) == pytest.approx(0.0, abs=0.01)
+    assert tone_dbfs(tone(0.5, SIGNAL_BIN), SIGNAL_BIN) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_test_tone_per_rail():
+    # -6 dBFS on each rail as I = 0.501 cos, Q = 0.501 sin
+    amplitude = 10 ** (-6 / 20)
+    angle = 2 * np.pi * SIGNAL_BIN * n / RECORD
+    x = complex_record(amplitude * np.cos(angle), amplitude * np.sin(angle))
+    assert tone_dbfs(x, SIGNAL_BIN) == pytest.approx(-6.0, abs=0.01)
+    assert tone_dbfs(x, -SIGNAL_BIN) < -250
+
+
+def test_negative_bin_forms_agree():
+    # -194 and 512 - 194 name the same negative-frequency bin
+    x = tone(0.25, -SIGNAL_BIN)
+    assert tone_dbfs(x, -SIGNAL_BIN) == pytest.approx(-12.04, abs=0.01)
+    assert tone_dbfs(x, RECORD - SIGNAL_BIN) == pytest.approx(-12.04, abs=0.01)
+
+
+def test_sequences_split_positive_and_negative():
+    # 0.3 at +194 and 0.1j at -194 come back exactly
+    x = tone(0.3, SIGNAL_BIN) + tone(0.1, -SIGNAL_BIN, phase=np.pi / 2)
+    positive, negative = sequences(x, SIGNAL_BIN)
+    assert positive == pytest.approx(0.3, abs=1e-12)
+    assert negative == pytest.approx(0.1j, abs=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Image, swapped rails and on/off difference
+# ----------------------------------------------------------------------
+
+def test_swapped_i_and_q_flips_the_image():
+    # A 40 dB image ratio reads +40 dB, and -40 dB with I and Q swapped
+    x = imbalanced(tone(0.5, SIGNAL_BIN), 40.0)
+    off = np.zeros(RECORD)
+    assert image_db(complex_record(x.real, x.imag), off, SIGNAL_BIN) == pytest.approx(40.0, abs=0.01)
+    assert image_db(complex_record(x.imag, x.real), off, SIGNAL_BIN) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_difference_removes_a_ringing_stage():
+    # Ring at the band centre 1000x the tone, decaying over about 4 records
+    rng = np.random.default_rng(11)
+    level = 10 ** (-46 / 20)
+    ring = 1000 * level * np.exp(-n / 2000) * np.exp(1j * (2 * np.pi * CENTRE_BIN * n / RECORD + 0.3))
+    wanted = imbalanced(tone(level, SIGNAL_BIN), 45.0)
+    off = ring + 1e-6 * rng.standard_normal(RECORD)
+    on = ring + wanted + 1e-6 * rng.standard_normal(RECORD)
+
+    assert tone_dbfs(difference(on, off), SIGNAL_BIN) == pytest.approx(-46.0, abs=0.1)
+    assert image_db(on, off, SIGNAL_BIN) == pytest.approx(45.0, abs=0.2)
+
+    # Without the difference, the ring leaks onto both bins
+    assert abs(tone_dbfs(on, SIGNAL_BIN) + 46.0) > 3.0
+    assert abs(image_db(on, np.zeros(RECORD), SIGNAL_BIN) - 45.0) > 3.0
+
+
+def test_rejection_in_both_orders():
+    # Outputs 0.1 and 0.001 (both sequences combined) give +40 dB, and -40 dB swapped
+    zero = np.zeros(RECORD)
+    large = tone(0.08, SIGNAL_BIN) + tone(0.06, -SIGNAL_BIN)
+    small = tone(0.001, -SIGNAL_BIN)
+    assert rejection_db(large, zero, small, zero, SIGNAL_BIN) == pytest.approx(40.0, abs=0.01)
+    assert rejection_db(small, zero, large, zero, SIGNAL_BIN) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_image_in_both_orders():
+    # Positive above negative reads +20 dB, the reverse -20 dB
+    zero = np.zeros(RECORD)
+    assert image_db(tone(0.1, SIGNAL_BIN) + tone(0.01, -SIGNAL_BIN), zero, SIGNAL_BIN) \
+        == pytest.approx(20.0, abs=0.01)
+    assert image_db(tone(0.01, SIGNAL_BIN) + tone(0.1, -SIGNAL_BIN), zero, SIGNAL_BIN) \
+        == pytest.approx(-20.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# SNDR
+# ----------------------------------------------------------------------
+
+LONG       = 8192
+LONG_BAND  = (3009, 3135)
+
+
+@pytest.mark.parametrize("window", ["boxcar", "hann", "blackmanharris"])
+def test_sndr_of_two_tones(window):
+    # 0.5 against 0.0005 in band is 60 dB, and a 0 dBFS image outside is ignored
+    x = tone(0.5, 3100, LONG) + tone(0.0005, 3040, LONG) + tone(1.0, -3072, LONG)
+    assert sndr_db(x, LONG_BAND, window) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sndr_takes_the_larger_tone_in_either_order():
+    # The stronger tone is the signal wherever it sits
+    first = tone(0.5, 3100, LONG) + tone(0.005, 3040, LONG)
+    second = tone(0.005, 3100, LONG) + tone(0.5, 3040, LONG)
+    assert sndr_db(first, LONG_BAND) == pytest.approx(40.0, abs=0.01)
+    assert sndr_db(second, LONG_BAND) == pytest.approx(40.0, abs=0.01)
+    assert sndr_db(first, LONG_BAND, signal_bin=3040) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_sndr_of_white_noise():
+    # Noise of power p leaves p M / N in M noise bins, so SNDR = A^2 N / (p M)
+    rng = np.random.default_rng(5)
+    power = 1e-4
+    noise = np.sqrt(power / 2) * (rng.standard_normal(LONG) + 1j * rng.standard_normal(LONG))
+    x = tone(0.5, 3072, LONG) + noise
+
+    # A wide band of 1001 bins keeps the spread of the estimate near 0.2 dB
+    expected = 10 * np.log10(0.25 * LONG / (power * (1001 - 7)))
+    assert sndr_db(x, (2572, 3572)) == pytest.approx(expected, abs=0.5)
+
+
+def test_sndr_refuses_bad_band_and_window():
+    x = tone(0.5, 3072, LONG)
+    with pytest.raises(ValueError):
+        sndr_db(x, (3135, 3009))
+    with pytest.raises(ValueError):
+        sndr_db(x, (3009, 3135), window="kaiser")
+    with pytest.raises(ValueError):
+        sndr_db(x, (3009, 3135), signal_bin=3010)
+    with pytest.raises(ValueError):
+        sndr_db(x, (3069, 3075))
+    with pytest.raises(ValueError):
+        sndr_db(x, 3072)
+
+
+# ----------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("bin", [0, 256, 512, -256, 600, -300, 1.5, True, None])
+def test_bin_out_of_range(bin):
+    with pytest.raises(ValueError):
+        tone_dbfs(tone(0.5, SIGNAL_BIN), bin)
+
+
+def test_non_finite_samples():
+    x = tone(0.5, SIGNAL_BIN)
+    x[17] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        tone_dbfs(x, SIGNAL_BIN)
+    with pytest.raises(ValueError, match="non-finite"):
+        complex_record(np.full(4, np.inf), np.zeros(4))
+
+
+def test_lengths_that_differ():
+    with pytest.raises(ValueError, match="samples"):
+        difference(tone(0.5, SIGNAL_BIN), tone(0.5, SIGNAL_BIN)[:-1])
+    with pytest.raises(ValueError, match="samples"):
+        complex_record(np.zeros(8), np.zeros(9))
+    with pytest.raises(ValueError):
+        image_db(tone(0.5, SIGNAL_BIN), np.zeros(RECORD - 1), SIGNAL_BIN)
+
+
+def test_missing_and_empty_records():
+    with pytest.raises(ValueError, match="missing"):
+        tone_dbfs(None, SIGNAL_BIN)
+    with pytest.raises(ValueError, match="empty"):
+        tone_dbfs([], SIGNAL_BIN)
+    with pytest.raises(ValueError):
+        complex_record(np.zeros(4), np.zeros(4) + 1j)
+    with pytest.raises(ValueError):
+        tone_dbfs(np.zeros((2, RECORD)), SIGNAL_BIN)
+
+
+def test_no_response_is_refused():
+    # on equal to off leaves nothing to express in dB
+    x = tone(0.5, SIGNAL_BIN)
+    with pytest.raises(ValueError, match="zero"):
+        image_db(x, x, SIGNAL_BIN)
+
+
+# ----------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------
+
+def test_spectrum_png(tmp_path):
+    # An 800 x 400 PNG is written
+    pytest.importorskip("matplotlib")
+    from hoaquad.plot import spectrum_png
+
+    path = tmp_path / "spectrum.png"
+    spectrum_png(tone(0.5, SIGNAL_BIN), path, "Test tone", 13e6)
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert int.from_bytes(header[16:20], "big") == 800
+    assert int.from_bytes(header[20:24], "big") == 400
