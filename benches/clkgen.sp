@@ -15,16 +15,16 @@ rclk   clks clk 1k
 * ----------------------------------------------------------------------
 xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk vddd 0 clkgen
 
-* 27.2 um square MIM is about 1.5 pF
-xc1  ph1    0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc2  ph1b   0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc3  ph1e   0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc4  ph1eb  0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc5  ph2    0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc6  ph2b   0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc7  ph2e   0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc8  ph2eb  0 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mf=1 m=1
-xc9  cmpclk 0 sky130_fd_pr__cap_mim_m3_1 w=3.8  l=3.8  mf=1 m=1
+* Switch-gate loads as MIM stand-ins, C = 2 fF/um2 x (w + 0.15 um)^2
+xc1  ph1    0 sky130_fd_pr__cap_mim_m3_1 w=14   l=14   mf=1 m=1
+xc2  ph1b   0 sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5 mf=1 m=1
+xc3  ph1e   0 sky130_fd_pr__cap_mim_m3_1 w=14   l=14   mf=1 m=1
+xc4  ph1eb  0 sky130_fd_pr__cap_mim_m3_1 w=37.3 l=37.3 mf=1 m=1
+xc5  ph2    0 sky130_fd_pr__cap_mim_m3_1 w=14   l=14   mf=1 m=1
+xc6  ph2b   0 sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5 mf=1 m=1
+xc7  ph2e   0 sky130_fd_pr__cap_mim_m3_1 w=14   l=14   mf=1 m=1
+xc8  ph2eb  0 sky130_fd_pr__cap_mim_m3_1 w=37.3 l=37.3 mf=1 m=1
+xc9  cmpclk 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 mf=1 m=1
 
 .save v(vddd) v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(cmpclk) i(vvddd)
 
@@ -59,6 +59,7 @@ let early1_ns = (t1f - t1ef) * 1e9
 let early2_ns = (t2f - t2ef) * 1e9
 let cmp_rise_ns = (tcr - t2ef) * 1e9
 let cmp_lead_ns = (t2er - tcf) * 1e9
+let align_ns = max(abs(t1er - t1r), abs(t2er - t2r)) * 1e9
 
 * ----------------------------------------------------------------------
 * Complement skew and 10-90 edges of the eight phases
@@ -95,6 +96,7 @@ echo skew_ns = $&skew_ns
 echo rise_ns = $&rise_ns
 echo cmp_rise_ns = $&cmp_rise_ns
 echo cmp_lead_ns = $&cmp_lead_ns
+echo align_ns = $&align_ns
 echo idd_ua = $&idd_ua
 .endc
 .end

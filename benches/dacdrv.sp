@@ -1,4 +1,4 @@
-* dacdrv.sp  Truth table, delay and edges of the DAC drivers
+* dacdrv.sp  Truth table, delay, skew and edges of the DAC drivers
 
 * ----------------------------------------------------------------------
 * Supplies, phase 1 and decisions
@@ -23,17 +23,19 @@ rdi    dis di 1k
 rdq    dqs dq 1k
 
 * ----------------------------------------------------------------------
-* Drivers with 0.3 pF of switch gates on every output
+* Drivers with the switch-gate loads of the DAC
 * ----------------------------------------------------------------------
 xdut di dq ph1 pi pib ni nib pq pqb nq nqb vddd 0 dacdrv
-xc1 pi  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc2 pib 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc3 ni  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc4 nib 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc5 pq  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc6 pqb 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc7 nq  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
-xc8 nqb 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
+
+* MIM stand-ins, C = 2 fF/um2 x (w + 0.15 um)^2
+xc1 pi  0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
+xc2 pib 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 mf=1 m=1
+xc3 ni  0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
+xc4 nib 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 mf=1 m=1
+xc5 pq  0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
+xc6 pqb 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 mf=1 m=1
+xc7 nq  0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
+xc8 nqb 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1 mf=1 m=1
 
 .save v(vddd) v(ph1) v(pi) v(pib) v(ni) v(nib) v(pq) v(pqb) v(nq) v(nqb) i(vvddd)
 
@@ -77,13 +79,14 @@ while k lt 4
 end
 
 * ----------------------------------------------------------------------
-* ph1 to output delay and 10-90 edges, cycle 0 for pi and nq, cycle 1 for ni and pq
+* ph1 to output delay, complement skew and 10-90 edges, cycle 0 for pi and nq, cycle 1 for ni and pq
 * ----------------------------------------------------------------------
 let tmid = 10n + 0.25*tclk
 let ton  = 5n
 let ton1 = 5n + tclk
 let dly  = 0
 let slow = 0
+let skew = 0
 meas tran tpr  when v(ph1)=$&vh rise=1 td=ton
 meas tran tpf  when v(ph1)=$&vh fall=1 td=ton
 meas tran tpr1 when v(ph1)=$&vh rise=1 td=ton1
@@ -91,6 +94,9 @@ meas tran tpf1 when v(ph1)=$&vh fall=1 td=ton1
 foreach n pi nq
   meas tran tr when v($n)=$&vh rise=1 td=ton
   meas tran tf when v($n)=$&vh fall=1 td=ton
+  meas tran sr when v({$n}b)=$&vh fall=1 td=ton
+  meas tran sf when v({$n}b)=$&vh rise=1 td=ton
+  let skew = max(skew, max(abs(sr - tr), abs(sf - tf)))
   let dly = max(dly, max(tr - tpr, tf - tpf))
   meas tran er trig v($n) val=$&vlo rise=1 td=ton targ v($n) val=$&vhi rise=1 td=ton
   meas tran ef trig v($n) val=$&vhi fall=1 td=ton targ v($n) val=$&vlo fall=1 td=ton
@@ -101,6 +107,9 @@ end
 foreach n ni pq
   meas tran tr when v($n)=$&vh rise=1 td=ton1
   meas tran tf when v($n)=$&vh fall=1 td=ton1
+  meas tran sr when v({$n}b)=$&vh fall=1 td=ton1
+  meas tran sf when v({$n}b)=$&vh rise=1 td=ton1
+  let skew = max(skew, max(abs(sr - tr), abs(sf - tf)))
   let dly = max(dly, max(tr - tpr1, tf - tpf1))
   meas tran er trig v($n) val=$&vlo rise=1 td=ton1 targ v($n) val=$&vhi rise=1 td=ton1
   meas tran ef trig v($n) val=$&vhi fall=1 td=ton1 targ v($n) val=$&vlo fall=1 td=ton1
@@ -110,6 +119,7 @@ foreach n ni pq
 end
 let delay_ns = dly * 1e9
 let rise_ns  = slow * 1e9
+let skew_ns  = skew * 1e9
 
 * ----------------------------------------------------------------------
 * Supply current over two periods
@@ -120,6 +130,7 @@ let idd_ua = -iavg * 1e6
 
 echo delay_ns = $&delay_ns
 echo rise_ns = $&rise_ns
+echo skew_ns = $&skew_ns
 echo errors = $&errors
 echo idd_ua = $&idd_ua
 .endc

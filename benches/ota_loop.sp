@@ -10,9 +10,19 @@ vvcm   vcmsrc 0 0.9
 vfar   vfar 0 0.9
 
 * ----------------------------------------------------------------------
+* Sized switch cells
+* ----------------------------------------------------------------------
+* The [library] of hoaquad.toml lists only the unit swtg, so the sized
+* cells are read from their own netlists.
+.include $ROOT/build/netlist/swtg2.spice
+.include $ROOT/build/netlist/swtg4.spice
+.include $ROOT/build/netlist/swtg8.spice
+.include $ROOT/build/netlist/swtg16.spice
+
+* ----------------------------------------------------------------------
 * OTA with its test fixtures
 * ----------------------------------------------------------------------
-* ibias comes from an ideal 10 uA source here, in place of the bias block.
+* ibias comes from ib1 of an own bias cell; ib2 to ib4 end in NMOS diodes.
 * Differential loop: series voltage (vac) and shunt current (iac) injection
 * at the inputs, combined after the run. Common-mode loop: current into the
 * CMFB sense node, once live and once with the CMFB mirror gate held at AC
@@ -23,7 +33,10 @@ vfar   vfar 0 0.9
 .subckt dut1 sp sn gp gn outp outn ph1s ph1bs ph2s ph2bs vcmsrc vdda vss
 + vac=0 iac=0 cac=0 cdead=1f rhold=1e9
 vsup   vdda vo 0
-iib    vdda ib dc 10u
+xb     ib ib2 ib3 ib4 vdda vss bias
+xd2    ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3    ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4    ib4 ib4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rvcm   vcmsrc vcm 1k
 rph1   ph1s  ph1  1k
 rph1b  ph1bs ph1b 1k
@@ -49,7 +62,10 @@ bhcm   hcm  vss v = (v(outp) + v(outn)) / 2 - v(vcm) + v(xo.vcmb)
 .subckt dut2 sp sn gp gn outp outn ph1s ph1bs ph2s ph2bs vcmsrc vdda vss
 + vac=0 iac=0 cac=0 cdead=1f rhold=1e9
 vsup   vdda vo 0
-iib    vdda ib dc 10u
+xb     ib ib2 ib3 ib4 vdda vss bias
+xd2    ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3    ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4    ib4 ib4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rvcm   vcmsrc vcm 1k
 rph1   ph1s  ph1  1k
 rph1b  ph1bs ph1b 1k
@@ -77,40 +93,94 @@ bhcm   hcm  vss v = (v(outp) + v(outn)) / 2 - v(vcm) + v(xo.vcmb)
 * ----------------------------------------------------------------------
 * Far plates sit on the stiff vfar node, which stands for AC ground.
 * The 1 GOhm from each summing node to vfar only sets its DC level.
-.subckt swpair a b on off vfar vdda c=1 ms=1
-xs1    a  t1 on off vfar vdda swtg m={ms}
-xs2    t2 b  on off vfar vdda swtg m={ms}
+.subckt pair16 a b on off vfar vdda c=1
+xs1    a  t1 on off vfar vdda swtg16
+xs2    t2 b  on off vfar vdda swtg16
 xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
 .ends
 
-* integration: Ci, summing node with Cs Cdac Cd Cc, next-stage load
-.subckt int2 outp outn sp sn on off vfar vdda vss wci=35.36 wsum=61.4 wout=33.91 msum=10 mout=4 cpar=0.15p
-xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
-xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
-xsp    sp vfar on off vfar vdda swpair c={wsum} ms={msum}
-xsn    sn vfar on off vfar vdda swpair c={wsum} ms={msum}
-xop    vfar outp on off vfar vdda swpair c={wout} ms={mout}
-xon    vfar outn on off vfar vdda swpair c={wout} ms={mout}
-cpsp   sp vss {cpar}
-cpsn   sn vss {cpar}
+.subckt pair8 a b on off vfar vdda c=1
+xs1    a  t1 on off vfar vdda swtg8
+xs2    t2 b  on off vfar vdda swtg8
+xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
+.ends
+
+.subckt pair4 a b on off vfar vdda c=1
+xs1    a  t1 on off vfar vdda swtg4
+xs2    t2 b  on off vfar vdda swtg4
+xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
+.ends
+
+.subckt pair2 a b on off vfar vdda c=1
+xs1    a  t1 on off vfar vdda swtg2
+xs2    t2 b  on off vfar vdda swtg2
+xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
+.ends
+
+.subckt pair1 a b on off vfar vdda c=1
+xs1    a  t1 on off vfar vdda swtg
+xs2    t2 b  on off vfar vdda swtg
+xc     t1 t2 sky130_fd_pr__cap_mim_m3_1 W={c} L={c} MF=1 m=1
+.ends
+
+* ota1 integration: Ci, summing node with Cs Cdac Cd Cc, next-stage load
+.subckt int2a outp outn sp sn on off vfar vdda vss
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xsp    sp vfar on off vfar vdda pair16 c=61.4
+xsn    sn vfar on off vfar vdda pair16 c=61.4
+xop    vfar outp on off vfar vdda pair4 c=33.91
+xon    vfar outn on off vfar vdda pair4 c=33.91
+cpsp   sp vss 0.15p
+cpsn   sn vss 0.15p
 rdcp   sp vfar 1e9
 rdcn   sn vfar 1e9
 .ends
 
-* sampling: Ci only at the summing node, Cd Cc and next stage at the output
-.subckt int1 outp outn sp sn on off vfar vdda vss wci=35.36 wcd=46.21 wcc=29.75 wcg=10.95 mcd=10 mcc=4 mcg=1 cpar=0.15p cwire=0.3p
-xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
-xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W={wci} L={wci} MF=1 m=1
-xdp    vfar outp on off vfar vdda swpair c={wcd} ms={mcd}
-xdn    vfar outn on off vfar vdda swpair c={wcd} ms={mcd}
-xcp    vfar outp on off vfar vdda swpair c={wcc} ms={mcc}
-xcn    vfar outn on off vfar vdda swpair c={wcc} ms={mcc}
-xgp    vfar outp on off vfar vdda swpair c={wcg} ms={mcg}
-xgn    vfar outn on off vfar vdda swpair c={wcg} ms={mcg}
-cpsp   sp vss {cpar}
-cpsn   sn vss {cpar}
-cwp    outp vss {cwire}
-cwn    outn vss {cwire}
+* ota1 sampling: Ci only at the summing node, Cd Cc and next stage at the output
+.subckt int1a outp outn sp sn on off vfar vdda vss
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xdp    vfar outp on off vfar vdda pair8 c=46.21
+xdn    vfar outn on off vfar vdda pair8 c=46.21
+xcp    vfar outp on off vfar vdda pair4 c=29.75
+xcn    vfar outn on off vfar vdda pair4 c=29.75
+xgp    vfar outp on off vfar vdda pair1 c=10.95
+xgn    vfar outn on off vfar vdda pair1 c=10.95
+cpsp   sp vss 0.15p
+cpsn   sn vss 0.15p
+cwp    outp vss 0.3p
+cwn    outn vss 0.3p
+rdcp   sp vfar 1e9
+rdcn   sn vfar 1e9
+.ends
+
+* ota2 integration
+.subckt int2b outp outn sp sn on off vfar vdda vss
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+xsp    sp vfar on off vfar vdda pair4 c=30.66
+xsn    sn vfar on off vfar vdda pair4 c=30.66
+xop    vfar outp on off vfar vdda pair2 c=17.32
+xon    vfar outn on off vfar vdda pair2 c=17.32
+cpsp   sp vss 0.05p
+cpsn   sn vss 0.05p
+rdcp   sp vfar 1e9
+rdcn   sn vfar 1e9
+.ends
+
+* ota2 sampling, comparator input as 20 fF of wiring
+.subckt int1b outp outn sp sn on off vfar vdda vss
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+xdp    vfar outp on off vfar vdda pair2 c=28.28
+xdn    vfar outn on off vfar vdda pair2 c=28.28
+xcp    vfar outp on off vfar vdda pair1 c=1
+xcn    vfar outn on off vfar vdda pair1 c=1
+cpsp   sp vss 0.05p
+cpsn   sn vss 0.05p
+cwp    outp vss 0.02p
+cwn    outn vss 0.02p
 rdcp   sp vfar 1e9
 rdcn   sn vfar 1e9
 .ends
@@ -119,43 +189,55 @@ rdcn   sn vfar 1e9
 * ota1, phase 2 (integration)
 * ----------------------------------------------------------------------
 xa_v  a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on lo hi hi lo vcmsrc vdda 0 dut1 vac=1 cac=1
-xla_v a_v_op a_v_on a_v_sp a_v_sn hi lo vfar vdda 0 int2
+xla_v a_v_op a_v_on a_v_sp a_v_sn hi lo vfar vdda 0 int2a
 xa_i  a_i_sp a_i_sn a_i_gp a_i_gn a_i_op a_i_on lo hi hi lo vcmsrc vdda 0 dut1 iac=1
-xla_i a_i_op a_i_on a_i_sp a_i_sn hi lo vfar vdda 0 int2
+xla_i a_i_op a_i_on a_i_sp a_i_sn hi lo vfar vdda 0 int2a
 xa_d  a_d_sp a_d_sn a_d_gp a_d_gn a_d_op a_d_on lo hi hi lo vcmsrc vdda 0 dut1 cac=1 cdead=1
-xla_d a_d_op a_d_on a_d_sp a_d_sn hi lo vfar vdda 0 int2
+xla_d a_d_op a_d_on a_d_sp a_d_sn hi lo vfar vdda 0 int2a
 
 * ----------------------------------------------------------------------
 * ota1, phase 1 (sampling)
 * ----------------------------------------------------------------------
 xb_v  b_v_sp b_v_sn b_v_gp b_v_gn b_v_op b_v_on hi lo lo hi vcmsrc vdda 0 dut1 vac=1 cac=1
-xlb_v b_v_op b_v_on b_v_sp b_v_sn hi lo vfar vdda 0 int1
+xlb_v b_v_op b_v_on b_v_sp b_v_sn hi lo vfar vdda 0 int1a
 xb_i  b_i_sp b_i_sn b_i_gp b_i_gn b_i_op b_i_on hi lo lo hi vcmsrc vdda 0 dut1 iac=1
-xlb_i b_i_op b_i_on b_i_sp b_i_sn hi lo vfar vdda 0 int1
+xlb_i b_i_op b_i_on b_i_sp b_i_sn hi lo vfar vdda 0 int1a
 xb_d  b_d_sp b_d_sn b_d_gp b_d_gn b_d_op b_d_on hi lo lo hi vcmsrc vdda 0 dut1 cac=1 cdead=1
-xlb_d b_d_op b_d_on b_d_sp b_d_sn hi lo vfar vdda 0 int1
+xlb_d b_d_op b_d_on b_d_sp b_d_sn hi lo vfar vdda 0 int1a
 
 * ----------------------------------------------------------------------
 * ota2, phase 2 (integration)
 * ----------------------------------------------------------------------
-.param w2ci=17.32 w2sum=30.66 w2out=17.32
 xc_v  c_v_sp c_v_sn c_v_gp c_v_gn c_v_op c_v_on lo hi hi lo vcmsrc vdda 0 dut2 vac=1 cac=1
-xlc_v c_v_op c_v_on c_v_sp c_v_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+xlc_v c_v_op c_v_on c_v_sp c_v_sn hi lo vfar vdda 0 int2b
 xc_i  c_i_sp c_i_sn c_i_gp c_i_gn c_i_op c_i_on lo hi hi lo vcmsrc vdda 0 dut2 iac=1
-xlc_i c_i_op c_i_on c_i_sp c_i_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+xlc_i c_i_op c_i_on c_i_sp c_i_sn hi lo vfar vdda 0 int2b
 xc_d  c_d_sp c_d_sn c_d_gp c_d_gn c_d_op c_d_on lo hi hi lo vcmsrc vdda 0 dut2 cac=1 cdead=1
-xlc_d c_d_op c_d_on c_d_sp c_d_sn hi lo vfar vdda 0 int2 wci={w2ci} wsum={w2sum} wout={w2out} msum=3 mout=2 cpar=0.05p
+xlc_d c_d_op c_d_on c_d_sp c_d_sn hi lo vfar vdda 0 int2b
 
 * ----------------------------------------------------------------------
 * ota2, phase 1 (sampling), comparator input as 20 fF of wiring
 * ----------------------------------------------------------------------
-.param w2cd=28.28
 xd_v  d_v_sp d_v_sn d_v_gp d_v_gn d_v_op d_v_on hi lo lo hi vcmsrc vdda 0 dut2 vac=1 cac=1
-xld_v d_v_op d_v_on d_v_sp d_v_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+xld_v d_v_op d_v_on d_v_sp d_v_sn hi lo vfar vdda 0 int1b
 xd_i  d_i_sp d_i_sn d_i_gp d_i_gn d_i_op d_i_on hi lo lo hi vcmsrc vdda 0 dut2 iac=1
-xld_i d_i_op d_i_on d_i_sp d_i_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+xld_i d_i_op d_i_on d_i_sp d_i_sn hi lo vfar vdda 0 int1b
 xd_d  d_d_sp d_d_sn d_d_gp d_d_gn d_d_op d_d_on hi lo lo hi vcmsrc vdda 0 dut2 cac=1 cdead=1
-xld_d d_d_op d_d_on d_d_sp d_d_sn hi lo vfar vdda 0 int1 wci={w2ci} wcd={w2cd} wcc=1 wcg=1 mcd=4 mcc=1 mcg=1 cpar=0.05p cwire=0.02p
+xld_d d_d_op d_d_on d_d_sp d_d_sn hi lo vfar vdda 0 int1b
+
+* ----------------------------------------------------------------------
+* Output stack at the swing limits (DC only)
+* ----------------------------------------------------------------------
+* A DC servo at the inputs holds outp - outn at 0.6 V with the input common
+* mode at 0.9 V. Resistive feedback would let the input common mode follow
+* the outputs, and the operating point then falls into the state with both
+* outputs at ground.
+be_p   e_sp 0 v = 0.9 - (v(e_op) - v(e_on) - 0.6) / 2
+be_n   e_sn 0 v = 0.9 + (v(e_op) - v(e_on) - 0.6) / 2
+xe     e_sp e_sn e_gp e_gn e_op e_on lo hi hi lo vcmsrc vdda 0 dut1
+bf_p   f_sp 0 v = 0.9 - (v(f_op) - v(f_on) - 0.6) / 2
+bf_n   f_sn 0 v = 0.9 + (v(f_op) - v(f_on) - 0.6) / 2
+xf     f_sp f_sn f_gp f_gn f_op f_on lo hi hi lo vcmsrc vdda 0 dut2
 
 * ----------------------------------------------------------------------
 * ota1 with running clocks, phase-2 load
@@ -169,7 +251,7 @@ vph1b  t_ph1b 0 pulse({vddd} 0 1n   0.5n 0.5n 36.46n {tclk})
 vph2   t_ph2  0 pulse(0 {vddd} 39.46n 0.5n 0.5n 36.46n {tclk})
 vph2b  t_ph2b 0 pulse({vddd} 0 39.46n 0.5n 0.5n 36.46n {tclk})
 xt    t_sp t_sn t_gp t_gn t_op t_on t_ph1 t_ph1b t_ph2 t_ph2b vcmsrc vdda 0 dut1
-xlt   t_op t_on t_sp t_sn hi lo vfar vdda 0 int2
+xlt   t_op t_on t_sp t_sn hi lo vfar vdda 0 int2a
 
 .control
 save a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on a_i_sp a_i_sn a_i_gp a_i_gn xa_v.xo.cmc xa_d.xo.cmc
@@ -179,6 +261,11 @@ save d_v_sp d_v_sn d_v_gp d_v_gn d_i_sp d_i_sn d_i_gp d_i_gn xd_v.xo.cmc xd_d.xo
 save v.xa_i.vip#branch v.xa_i.vin#branch v.xb_i.vip#branch v.xb_i.vin#branch
 save v.xc_i.vip#branch v.xc_i.vin#branch v.xd_i.vip#branch v.xd_i.vin#branch
 save xa_v.xo.o1p xa_v.xo.ngp @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
+save e_op e_on f_op f_on
+save @m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds] @m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds] @m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xf.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] @m.xf.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
 save xt.xo.o1p xt.xo.ngp @m.xt.xo.xmpo1.msky130_fd_pr__pfet_01v8[id] v.xt.vsup#branch
 
 * operating point that the AC runs use
@@ -187,6 +274,16 @@ let ls_op_mv = 1e3 * (v(xa_v.xo.o1p) - v(xa_v.xo.ngp))
 let iq_op_ua = 1e6 * @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
 echo "ls_op_mv = $&ls_op_mv"
 echo "iq_op_ua = $&iq_op_ua"
+
+* output stack margin, Vds - Vdsat of the output device nearer its rail
+let mp1 = abs(@m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat])
+let mn1 = @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] - @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
+let mp2 = abs(@m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat])
+let mn2 = @m.xf.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] - @m.xf.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
+let swing1_mv = 1e3 * (v(e_op) - v(e_on))
+let out_headroom_mv = 1e3 * min(min(mp1, mn1), min(mp2, mn2))
+echo "swing1_mv = $&swing1_mv"
+echo "out_headroom_mv = $&out_headroom_mv"
 
 ac dec 40 10 3g
 

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {clkgen.sch  Two-phase non-overlapping clock generator} 0 -400 0 0 0.4 0.4 {}
-T {Cross-coupled NAND pair, feedback from the far end of each phase driver through delay cells} 0 -360 0 0 0.25 0.25 {}
-T {Early phases fall one delay cell ahead, main phases are held by NAND of the direct and delayed enable} 0 -330 0 0 0.25 0.25 {}
+T {clkgen.sch  Two-phase non-overlapping clock generator} 0 -460 0 0 0.4 0.4 {}
+T {Feedback is taken from the loaded complements to include the output edges in the gap} 0 -410 0 0 0.25 0.25 {}
+T {The early delay acts on the falling edge only. Both NANDs rise together with the enable.} 0 -380 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -250 0 0 {name=p1 lab=clk}
 C {opin.sym} -600 -210 0 0 {name=p2 lab=ph1}
 C {opin.sym} -600 -170 0 0 {name=p3 lab=ph1b}
@@ -19,6 +19,7 @@ C {opin.sym} -600 70 0 0 {name=p9 lab=ph2eb}
 C {opin.sym} -600 110 0 0 {name=p10 lab=cmpclk}
 C {iopin.sym} -600 150 0 0 {name=p11 lab=vddd}
 C {iopin.sym} -600 190 0 0 {name=p12 lab=vss}
+T {Non-overlap logic} 0 -300 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_2.sym} 0 0 0 0 {name=xin1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=clkn}
@@ -49,194 +50,252 @@ C {lab_pin.sym} 40 720 0 1 {name=l16 lab=fb1}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 840 0 0 {name=xfd2a VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 840 0 0 {name=l17 lab=ph2b}
 C {lab_pin.sym} 40 840 0 1 {name=l18 lab=fd2}
+T {feedback delay sets the non-overlap} 70 790 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 960 0 0 {name=xfd2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 960 0 0 {name=l19 lab=fd2}
 C {lab_pin.sym} 40 960 0 1 {name=l20 lab=fe2}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1080 0 0 {name=xfd2c VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1080 0 0 {name=l21 lab=fe2}
 C {lab_pin.sym} 40 1080 0 1 {name=l22 lab=fb2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1200 0 0 {name=xed1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 1200 0 0 {name=l23 lab=en1}
-C {lab_pin.sym} 40 1200 0 1 {name=l24 lab=end1}
-T {about 0.45 ns early lead} 70 1150 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_4.sym} 0 1320 0 0 {name=xq1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 1300 0 0 {name=l25 lab=en1}
-C {lab_pin.sym} -60 1340 0 0 {name=l26 lab=end1}
-C {lab_pin.sym} 60 1320 0 1 {name=l27 lab=q1}
-T {main phase, held by the delayed enable} 70 1270 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_4.sym} 0 1440 0 0 {name=xqe1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 1420 0 0 {name=l28 lab=en1}
-C {lab_pin.sym} -60 1460 0 0 {name=l29 lab=vddd}
-C {lab_pin.sym} 60 1440 0 1 {name=l30 lab=qe1}
-T {early phase, same gate as the main one} 70 1390 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 500 0 0 0 {name=xed2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 0 0 0 {name=l31 lab=en2}
-C {lab_pin.sym} 540 0 0 1 {name=l32 lab=end2}
-T {about 0.45 ns early lead} 570 -50 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_4.sym} 500 120 0 0 {name=xq2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 440 100 0 0 {name=l33 lab=en2}
-C {lab_pin.sym} 440 140 0 0 {name=l34 lab=end2}
-C {lab_pin.sym} 560 120 0 1 {name=l35 lab=q2}
-T {main phase, held by the delayed enable} 570 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_4.sym} 500 240 0 0 {name=xqe2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 440 220 0 0 {name=l36 lab=en2}
-C {lab_pin.sym} 440 260 0 0 {name=l37 lab=vddd}
-C {lab_pin.sym} 560 240 0 1 {name=l38 lab=qe2}
-T {early phase, same gate as the main one} 570 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 500 360 0 0 {name=xa_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 360 0 0 {name=l39 lab=q1}
-C {lab_pin.sym} 540 360 0 1 {name=l40 lab=ph1_n}
-T {predriver, true path} 570 310 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 500 480 0 0 {name=xb_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 480 0 0 {name=l41 lab=q1}
-C {lab_pin.sym} 540 480 0 1 {name=l42 lab=ph1_p}
-T {one stage more for the complement} 570 430 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 500 600 0 0 {name=xc_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 600 0 0 {name=l43 lab=ph1_p}
-C {lab_pin.sym} 540 600 0 1 {name=l44 lab=ph1b_n}
-T {strong pull-up keeps the complement within 0.2 ns} 570 550 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 500 720 0 0 {name=xd0_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 720 0 0 {name=l45 lab=ph1_n}
-C {lab_pin.sym} 540 720 0 1 {name=l46 lab=ph1}
-T {1.5 pF load} 570 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 500 840 0 0 {name=xd1_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 840 0 0 {name=l47 lab=ph1_n}
-C {lab_pin.sym} 540 840 0 1 {name=l48 lab=ph1}
-C {sky130_stdcells/clkinv_16.sym} 500 960 0 0 {name=xd2_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 960 0 0 {name=l49 lab=ph1_n}
-C {lab_pin.sym} 540 960 0 1 {name=l50 lab=ph1}
-C {sky130_stdcells/clkinv_16.sym} 500 1080 0 0 {name=xd3_ph1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 1080 0 0 {name=l51 lab=ph1_n}
-C {lab_pin.sym} 540 1080 0 1 {name=l52 lab=ph1}
-C {sky130_stdcells/clkinv_16.sym} 500 1200 0 0 {name=xd0_ph1b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 1200 0 0 {name=l53 lab=ph1b_n}
-C {lab_pin.sym} 540 1200 0 1 {name=l54 lab=ph1b}
-C {sky130_stdcells/clkinv_16.sym} 500 1320 0 0 {name=xd1_ph1b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 1320 0 0 {name=l55 lab=ph1b_n}
-C {lab_pin.sym} 540 1320 0 1 {name=l56 lab=ph1b}
-C {sky130_stdcells/clkinv_16.sym} 500 1440 0 0 {name=xd2_ph1b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 1440 0 0 {name=l57 lab=ph1b_n}
-C {lab_pin.sym} 540 1440 0 1 {name=l58 lab=ph1b}
-C {sky130_stdcells/clkinv_16.sym} 1000 0 0 0 {name=xd3_ph1b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 0 0 0 {name=l59 lab=ph1b_n}
-C {lab_pin.sym} 1040 0 0 1 {name=l60 lab=ph1b}
-C {sky130_stdcells/inv_12.sym} 1000 120 0 0 {name=xa_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 120 0 0 {name=l61 lab=qe1}
-C {lab_pin.sym} 1040 120 0 1 {name=l62 lab=ph1e_n}
-T {predriver, true path} 1070 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 1000 240 0 0 {name=xb_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 240 0 0 {name=l63 lab=qe1}
-C {lab_pin.sym} 1040 240 0 1 {name=l64 lab=ph1e_p}
-T {one stage more for the complement} 1070 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 1000 360 0 0 {name=xc_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 360 0 0 {name=l65 lab=ph1e_p}
-C {lab_pin.sym} 1040 360 0 1 {name=l66 lab=ph1eb_n}
-T {strong pull-up keeps the complement within 0.2 ns} 1070 310 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 1000 480 0 0 {name=xd0_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 480 0 0 {name=l67 lab=ph1e_n}
-C {lab_pin.sym} 1040 480 0 1 {name=l68 lab=ph1e}
-T {1.5 pF load} 1070 430 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 1000 600 0 0 {name=xd1_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 600 0 0 {name=l69 lab=ph1e_n}
-C {lab_pin.sym} 1040 600 0 1 {name=l70 lab=ph1e}
-C {sky130_stdcells/clkinv_16.sym} 1000 720 0 0 {name=xd2_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 720 0 0 {name=l71 lab=ph1e_n}
-C {lab_pin.sym} 1040 720 0 1 {name=l72 lab=ph1e}
-C {sky130_stdcells/clkinv_16.sym} 1000 840 0 0 {name=xd3_ph1e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 840 0 0 {name=l73 lab=ph1e_n}
-C {lab_pin.sym} 1040 840 0 1 {name=l74 lab=ph1e}
-C {sky130_stdcells/clkinv_16.sym} 1000 960 0 0 {name=xd0_ph1eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 960 0 0 {name=l75 lab=ph1eb_n}
-C {lab_pin.sym} 1040 960 0 1 {name=l76 lab=ph1eb}
-C {sky130_stdcells/clkinv_16.sym} 1000 1080 0 0 {name=xd1_ph1eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 1080 0 0 {name=l77 lab=ph1eb_n}
-C {lab_pin.sym} 1040 1080 0 1 {name=l78 lab=ph1eb}
-C {sky130_stdcells/clkinv_16.sym} 1000 1200 0 0 {name=xd2_ph1eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 1200 0 0 {name=l79 lab=ph1eb_n}
-C {lab_pin.sym} 1040 1200 0 1 {name=l80 lab=ph1eb}
-C {sky130_stdcells/clkinv_16.sym} 1000 1320 0 0 {name=xd3_ph1eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 1320 0 0 {name=l81 lab=ph1eb_n}
-C {lab_pin.sym} 1040 1320 0 1 {name=l82 lab=ph1eb}
-C {sky130_stdcells/inv_12.sym} 1000 1440 0 0 {name=xa_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 1440 0 0 {name=l83 lab=q2}
-C {lab_pin.sym} 1040 1440 0 1 {name=l84 lab=ph2_n}
-T {predriver, true path} 1070 1390 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 1500 0 0 0 {name=xb_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 0 0 0 {name=l85 lab=q2}
-C {lab_pin.sym} 1540 0 0 1 {name=l86 lab=ph2_p}
-T {one stage more for the complement} 1570 -50 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 1500 120 0 0 {name=xc_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 120 0 0 {name=l87 lab=ph2_p}
-C {lab_pin.sym} 1540 120 0 1 {name=l88 lab=ph2b_n}
-T {strong pull-up keeps the complement within 0.2 ns} 1570 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 1500 240 0 0 {name=xd0_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 240 0 0 {name=l89 lab=ph2_n}
-C {lab_pin.sym} 1540 240 0 1 {name=l90 lab=ph2}
-T {1.5 pF load} 1570 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 1500 360 0 0 {name=xd1_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 360 0 0 {name=l91 lab=ph2_n}
-C {lab_pin.sym} 1540 360 0 1 {name=l92 lab=ph2}
-C {sky130_stdcells/clkinv_16.sym} 1500 480 0 0 {name=xd2_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 480 0 0 {name=l93 lab=ph2_n}
-C {lab_pin.sym} 1540 480 0 1 {name=l94 lab=ph2}
-C {sky130_stdcells/clkinv_16.sym} 1500 600 0 0 {name=xd3_ph2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 600 0 0 {name=l95 lab=ph2_n}
-C {lab_pin.sym} 1540 600 0 1 {name=l96 lab=ph2}
-C {sky130_stdcells/clkinv_16.sym} 1500 720 0 0 {name=xd0_ph2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 720 0 0 {name=l97 lab=ph2b_n}
-C {lab_pin.sym} 1540 720 0 1 {name=l98 lab=ph2b}
-C {sky130_stdcells/clkinv_16.sym} 1500 840 0 0 {name=xd1_ph2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 840 0 0 {name=l99 lab=ph2b_n}
-C {lab_pin.sym} 1540 840 0 1 {name=l100 lab=ph2b}
-C {sky130_stdcells/clkinv_16.sym} 1500 960 0 0 {name=xd2_ph2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 960 0 0 {name=l101 lab=ph2b_n}
-C {lab_pin.sym} 1540 960 0 1 {name=l102 lab=ph2b}
-C {sky130_stdcells/clkinv_16.sym} 1500 1080 0 0 {name=xd3_ph2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 1080 0 0 {name=l103 lab=ph2b_n}
-C {lab_pin.sym} 1540 1080 0 1 {name=l104 lab=ph2b}
-C {sky130_stdcells/inv_12.sym} 1500 1200 0 0 {name=xa_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 1200 0 0 {name=l105 lab=qe2}
-C {lab_pin.sym} 1540 1200 0 1 {name=l106 lab=ph2e_n}
-T {predriver, true path} 1570 1150 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 1500 1320 0 0 {name=xb_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 1320 0 0 {name=l107 lab=qe2}
-C {lab_pin.sym} 1540 1320 0 1 {name=l108 lab=ph2e_p}
-T {one stage more for the complement} 1570 1270 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 1500 1440 0 0 {name=xc_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1460 1440 0 0 {name=l109 lab=ph2e_p}
-C {lab_pin.sym} 1540 1440 0 1 {name=l110 lab=ph2eb_n}
-T {strong pull-up keeps the complement within 0.2 ns} 1570 1390 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 2000 0 0 0 {name=xd0_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 0 0 0 {name=l111 lab=ph2e_n}
-C {lab_pin.sym} 2040 0 0 1 {name=l112 lab=ph2e}
-T {1.5 pF load} 2070 -50 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkinv_16.sym} 2000 120 0 0 {name=xd1_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 120 0 0 {name=l113 lab=ph2e_n}
-C {lab_pin.sym} 2040 120 0 1 {name=l114 lab=ph2e}
-C {sky130_stdcells/clkinv_16.sym} 2000 240 0 0 {name=xd2_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 240 0 0 {name=l115 lab=ph2e_n}
-C {lab_pin.sym} 2040 240 0 1 {name=l116 lab=ph2e}
-C {sky130_stdcells/clkinv_16.sym} 2000 360 0 0 {name=xd3_ph2e VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 360 0 0 {name=l117 lab=ph2e_n}
-C {lab_pin.sym} 2040 360 0 1 {name=l118 lab=ph2e}
-C {sky130_stdcells/clkinv_16.sym} 2000 480 0 0 {name=xd0_ph2eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 480 0 0 {name=l119 lab=ph2eb_n}
-C {lab_pin.sym} 2040 480 0 1 {name=l120 lab=ph2eb}
-C {sky130_stdcells/clkinv_16.sym} 2000 600 0 0 {name=xd1_ph2eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 600 0 0 {name=l121 lab=ph2eb_n}
-C {lab_pin.sym} 2040 600 0 1 {name=l122 lab=ph2eb}
-C {sky130_stdcells/clkinv_16.sym} 2000 720 0 0 {name=xd2_ph2eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 720 0 0 {name=l123 lab=ph2eb_n}
-C {lab_pin.sym} 2040 720 0 1 {name=l124 lab=ph2eb}
-C {sky130_stdcells/clkinv_16.sym} 2000 840 0 0 {name=xd3_ph2eb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 840 0 0 {name=l125 lab=ph2eb_n}
-C {lab_pin.sym} 2040 840 0 1 {name=l126 lab=ph2eb}
-C {sky130_stdcells/nand2_2.sym} 2000 960 0 0 {name=xcmpn VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1940 940 0 0 {name=l127 lab=ph2eb}
-C {lab_pin.sym} 1940 980 0 0 {name=l128 lab=en2}
-C {lab_pin.sym} 2060 960 0 1 {name=l129 lab=cmpclkn}
-T {rises after ph2e falls, drops on the phase 2 enable} 2070 910 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2000 1080 0 0 {name=xcmp VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 1080 0 0 {name=l130 lab=cmpclkn}
-C {lab_pin.sym} 2040 1080 0 1 {name=l131 lab=cmpclk}
-T {two comparators, 30 fF} 2070 1030 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 600 0 0 0 {name=xed1a VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 0 0 0 {name=l23 lab=en1}
+C {lab_pin.sym} 640 0 0 1 {name=l24 lab=ed1a}
+T {early lead, 0.33 to 0.72 ns over the corners} 670 -50 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 600 120 0 0 {name=xed1b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 120 0 0 {name=l25 lab=ed1a}
+C {lab_pin.sym} 640 120 0 1 {name=l26 lab=ed1b}
+C {sky130_stdcells/buf_1.sym} 600 240 0 0 {name=xed1c VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 240 0 0 {name=l27 lab=ed1b}
+C {lab_pin.sym} 640 240 0 1 {name=l28 lab=end1}
+C {sky130_stdcells/nand2_2.sym} 600 360 0 0 {name=xq1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 340 0 0 {name=l29 lab=en1}
+C {lab_pin.sym} 540 380 0 0 {name=l30 lab=end1}
+C {lab_pin.sym} 660 360 0 1 {name=l31 lab=q1}
+T {main phase, held by the delayed enable on the slow input} 670 310 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 600 480 0 0 {name=xqe1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 460 0 0 {name=l32 lab=en1}
+C {lab_pin.sym} 540 500 0 0 {name=l33 lab=vddd}
+C {lab_pin.sym} 660 480 0 1 {name=l34 lab=qe1}
+T {early phase, same gate as the main one} 670 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 600 640 0 0 {name=xed2a VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 640 0 0 {name=l35 lab=en2}
+C {lab_pin.sym} 640 640 0 1 {name=l36 lab=ed2a}
+T {early lead, 0.33 to 0.72 ns over the corners} 670 590 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 600 760 0 0 {name=xed2b VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 760 0 0 {name=l37 lab=ed2a}
+C {lab_pin.sym} 640 760 0 1 {name=l38 lab=ed2b}
+C {sky130_stdcells/buf_1.sym} 600 880 0 0 {name=xed2c VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 880 0 0 {name=l39 lab=ed2b}
+C {lab_pin.sym} 640 880 0 1 {name=l40 lab=end2}
+C {sky130_stdcells/nand2_2.sym} 600 1000 0 0 {name=xq2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 980 0 0 {name=l41 lab=en2}
+C {lab_pin.sym} 540 1020 0 0 {name=l42 lab=end2}
+C {lab_pin.sym} 660 1000 0 1 {name=l43 lab=q2}
+T {main phase, held by the delayed enable on the slow input} 670 950 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 600 1120 0 0 {name=xqe2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 1100 0 0 {name=l44 lab=en2}
+C {lab_pin.sym} 540 1140 0 0 {name=l45 lab=vddd}
+C {lab_pin.sym} 660 1120 0 1 {name=l46 lab=qe2}
+T {early phase, same gate as the main one} 670 1070 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 600 1280 0 0 {name=xcmpn VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 540 1260 0 0 {name=l47 lab=ph2eb}
+C {lab_pin.sym} 540 1300 0 0 {name=l48 lab=en2}
+C {lab_pin.sym} 660 1280 0 1 {name=l49 lab=cmpclkn}
+T {rises after ph2e falls, drops on the phase 2 enable} 670 1230 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 600 1400 0 0 {name=xcmp VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 1400 0 0 {name=l50 lab=cmpclkn}
+C {lab_pin.sym} 640 1400 0 1 {name=l51 lab=cmpclk}
+T {two comparators, 30 fF} 670 1350 0 0 0.2 0.2 {}
+T {Phase drivers} 1300 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=Mpa_ph1 L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l52 lab=vddd}
+C {lab_pin.sym} 1280 0 0 0 {name=l53 lab=q1}
+C {lab_pin.sym} 1320 30 0 0 {name=l54 lab=ph1_n}
+C {lab_pin.sym} 1320 0 0 0 {name=l55 lab=vddd}
+T {14 um, fanout 4 into both finals} 1360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=Mna_ph1 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 0 {name=l56 lab=ph1_n}
+C {lab_pin.sym} 1280 100 0 0 {name=l57 lab=q1}
+C {lab_pin.sym} 1320 130 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1320 100 0 0 {name=l59 lab=vss}
+T {6 um, light load on the kit NAND} 1360 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=Mpt_ph1 L=0.15 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 0 {name=l60 lab=vddd}
+C {lab_pin.sym} 1280 300 0 0 {name=l61 lab=ph1_n}
+C {lab_pin.sym} 1320 330 0 0 {name=l62 lab=ph1}
+C {lab_pin.sym} 1320 300 0 0 {name=l63 lab=vddd}
+T {24 um, 0.4 pF rises in 0.32 ns at ss_cold} 1360 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=Mnt_ph1 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 0 {name=l64 lab=ph1}
+C {lab_pin.sym} 1280 400 0 0 {name=l65 lab=ph1_n}
+C {lab_pin.sym} 1320 430 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1320 400 0 0 {name=l67 lab=vss}
+T {6 um, kept weak so that ph1 falls as ph1b rises} 1360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=Mpc_ph1 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l68 lab=vddd}
+C {lab_pin.sym} 1280 600 0 0 {name=l69 lab=ph1_n}
+C {lab_pin.sym} 1320 630 0 0 {name=l70 lab=ph1b_n}
+C {lab_pin.sym} 1320 600 0 0 {name=l71 lab=vddd}
+T {40 um, fanout 5 into the complement final} 1360 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=Mnc_ph1 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 0 {name=l72 lab=ph1b_n}
+C {lab_pin.sym} 1280 700 0 0 {name=l73 lab=ph1_n}
+C {lab_pin.sym} 1320 730 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 1320 700 0 0 {name=l75 lab=vss}
+T {16 um, sets the complement rise against ph1} 1360 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=Mpb_ph1 L=0.15 W=160 nf=24 mult=1 ad=23.2 as=25.1333 pd=166.96 ps=180.8733 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 870 0 0 {name=l76 lab=vddd}
+C {lab_pin.sym} 1280 900 0 0 {name=l77 lab=ph1b_n}
+C {lab_pin.sym} 1320 930 0 0 {name=l78 lab=ph1b}
+C {lab_pin.sym} 1320 900 0 0 {name=l79 lab=vddd}
+T {160 um, 2.4 pF rises in 0.28 ns at ss_cold} 1360 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=Mnb_ph1 L=0.15 W=60 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 0 {name=l80 lab=ph1b}
+C {lab_pin.sym} 1280 1000 0 0 {name=l81 lab=ph1b_n}
+C {lab_pin.sym} 1320 1030 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 1320 1000 0 0 {name=l83 lab=vss}
+T {60 um, 2.4 pF falls in 0.19 ns at ss_cold} 1360 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=Mpa_ph1e L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l84 lab=vddd}
+C {lab_pin.sym} 2080 0 0 0 {name=l85 lab=qe1}
+C {lab_pin.sym} 2120 30 0 0 {name=l86 lab=ph1e_n}
+C {lab_pin.sym} 2120 0 0 0 {name=l87 lab=vddd}
+T {14 um, fanout 4 into both finals} 2160 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=Mna_ph1e L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 0 {name=l88 lab=ph1e_n}
+C {lab_pin.sym} 2080 100 0 0 {name=l89 lab=qe1}
+C {lab_pin.sym} 2120 130 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 2120 100 0 0 {name=l91 lab=vss}
+T {6 um, light load on the kit NAND} 2160 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=Mpt_ph1e L=0.15 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 0 {name=l92 lab=vddd}
+C {lab_pin.sym} 2080 300 0 0 {name=l93 lab=ph1e_n}
+C {lab_pin.sym} 2120 330 0 0 {name=l94 lab=ph1e}
+C {lab_pin.sym} 2120 300 0 0 {name=l95 lab=vddd}
+T {24 um, 0.4 pF rises in 0.32 ns at ss_cold} 2160 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=Mnt_ph1e L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 0 {name=l96 lab=ph1e}
+C {lab_pin.sym} 2080 400 0 0 {name=l97 lab=ph1e_n}
+C {lab_pin.sym} 2120 430 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 2120 400 0 0 {name=l99 lab=vss}
+T {6 um, kept weak so that ph1e falls as ph1eb rises} 2160 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=Mpc_ph1e L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l100 lab=vddd}
+C {lab_pin.sym} 2080 600 0 0 {name=l101 lab=ph1e_n}
+C {lab_pin.sym} 2120 630 0 0 {name=l102 lab=ph1eb_n}
+C {lab_pin.sym} 2120 600 0 0 {name=l103 lab=vddd}
+T {40 um, fanout 5 into the complement final} 2160 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=Mnc_ph1e L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 670 0 0 {name=l104 lab=ph1eb_n}
+C {lab_pin.sym} 2080 700 0 0 {name=l105 lab=ph1e_n}
+C {lab_pin.sym} 2120 730 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 2120 700 0 0 {name=l107 lab=vss}
+T {16 um, sets the complement rise against ph1e} 2160 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=Mpb_ph1e L=0.15 W=180 nf=30 mult=1 ad=26.1 as=27.84 pd=188.7 ps=201.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 0 {name=l108 lab=vddd}
+C {lab_pin.sym} 2080 900 0 0 {name=l109 lab=ph1eb_n}
+C {lab_pin.sym} 2120 930 0 0 {name=l110 lab=ph1eb}
+C {lab_pin.sym} 2120 900 0 0 {name=l111 lab=vddd}
+T {180 um, 2.8 pF rises in 0.29 ns at ss_cold} 2160 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=Mnb_ph1e L=0.15 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 0 {name=l112 lab=ph1eb}
+C {lab_pin.sym} 2080 1000 0 0 {name=l113 lab=ph1eb_n}
+C {lab_pin.sym} 2120 1030 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 2120 1000 0 0 {name=l115 lab=vss}
+T {70 um, 2.8 pF falls in 0.19 ns at ss_cold} 2160 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=Mpa_ph2 L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -30 0 0 {name=l116 lab=vddd}
+C {lab_pin.sym} 2880 0 0 0 {name=l117 lab=q2}
+C {lab_pin.sym} 2920 30 0 0 {name=l118 lab=ph2_n}
+C {lab_pin.sym} 2920 0 0 0 {name=l119 lab=vddd}
+T {14 um, fanout 4 into both finals} 2960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=Mna_ph2 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 0 {name=l120 lab=ph2_n}
+C {lab_pin.sym} 2880 100 0 0 {name=l121 lab=q2}
+C {lab_pin.sym} 2920 130 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 2920 100 0 0 {name=l123 lab=vss}
+T {6 um, light load on the kit NAND} 2960 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 300 0 0 {name=Mpt_ph2 L=0.15 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 0 {name=l124 lab=vddd}
+C {lab_pin.sym} 2880 300 0 0 {name=l125 lab=ph2_n}
+C {lab_pin.sym} 2920 330 0 0 {name=l126 lab=ph2}
+C {lab_pin.sym} 2920 300 0 0 {name=l127 lab=vddd}
+T {24 um, 0.4 pF rises in 0.32 ns at ss_cold} 2960 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 400 0 0 {name=Mnt_ph2 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 370 0 0 {name=l128 lab=ph2}
+C {lab_pin.sym} 2880 400 0 0 {name=l129 lab=ph2_n}
+C {lab_pin.sym} 2920 430 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 2920 400 0 0 {name=l131 lab=vss}
+T {6 um, kept weak so that ph2 falls as ph2b rises} 2960 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 600 0 0 {name=Mpc_ph2 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 570 0 0 {name=l132 lab=vddd}
+C {lab_pin.sym} 2880 600 0 0 {name=l133 lab=ph2_n}
+C {lab_pin.sym} 2920 630 0 0 {name=l134 lab=ph2b_n}
+C {lab_pin.sym} 2920 600 0 0 {name=l135 lab=vddd}
+T {40 um, fanout 5 into the complement final} 2960 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 700 0 0 {name=Mnc_ph2 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 670 0 0 {name=l136 lab=ph2b_n}
+C {lab_pin.sym} 2880 700 0 0 {name=l137 lab=ph2_n}
+C {lab_pin.sym} 2920 730 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 2920 700 0 0 {name=l139 lab=vss}
+T {16 um, sets the complement rise against ph2} 2960 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 900 0 0 {name=Mpb_ph2 L=0.15 W=160 nf=24 mult=1 ad=23.2 as=25.1333 pd=166.96 ps=180.8733 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 870 0 0 {name=l140 lab=vddd}
+C {lab_pin.sym} 2880 900 0 0 {name=l141 lab=ph2b_n}
+C {lab_pin.sym} 2920 930 0 0 {name=l142 lab=ph2b}
+C {lab_pin.sym} 2920 900 0 0 {name=l143 lab=vddd}
+T {160 um, 2.4 pF rises in 0.28 ns at ss_cold} 2960 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1000 0 0 {name=Mnb_ph2 L=0.15 W=60 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 970 0 0 {name=l144 lab=ph2b}
+C {lab_pin.sym} 2880 1000 0 0 {name=l145 lab=ph2b_n}
+C {lab_pin.sym} 2920 1030 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 2920 1000 0 0 {name=l147 lab=vss}
+T {60 um, 2.4 pF falls in 0.19 ns at ss_cold} 2960 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=Mpa_ph2e L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -30 0 0 {name=l148 lab=vddd}
+C {lab_pin.sym} 3680 0 0 0 {name=l149 lab=qe2}
+C {lab_pin.sym} 3720 30 0 0 {name=l150 lab=ph2e_n}
+C {lab_pin.sym} 3720 0 0 0 {name=l151 lab=vddd}
+T {14 um, fanout 4 into both finals} 3760 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=Mna_ph2e L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 70 0 0 {name=l152 lab=ph2e_n}
+C {lab_pin.sym} 3680 100 0 0 {name=l153 lab=qe2}
+C {lab_pin.sym} 3720 130 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 3720 100 0 0 {name=l155 lab=vss}
+T {6 um, light load on the kit NAND} 3760 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 300 0 0 {name=Mpt_ph2e L=0.15 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 270 0 0 {name=l156 lab=vddd}
+C {lab_pin.sym} 3680 300 0 0 {name=l157 lab=ph2e_n}
+C {lab_pin.sym} 3720 330 0 0 {name=l158 lab=ph2e}
+C {lab_pin.sym} 3720 300 0 0 {name=l159 lab=vddd}
+T {24 um, 0.4 pF rises in 0.32 ns at ss_cold} 3760 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 400 0 0 {name=Mnt_ph2e L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 370 0 0 {name=l160 lab=ph2e}
+C {lab_pin.sym} 3680 400 0 0 {name=l161 lab=ph2e_n}
+C {lab_pin.sym} 3720 430 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 3720 400 0 0 {name=l163 lab=vss}
+T {6 um, kept weak so that ph2e falls as ph2eb rises} 3760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 600 0 0 {name=Mpc_ph2e L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 570 0 0 {name=l164 lab=vddd}
+C {lab_pin.sym} 3680 600 0 0 {name=l165 lab=ph2e_n}
+C {lab_pin.sym} 3720 630 0 0 {name=l166 lab=ph2eb_n}
+C {lab_pin.sym} 3720 600 0 0 {name=l167 lab=vddd}
+T {40 um, fanout 5 into the complement final} 3760 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 700 0 0 {name=Mnc_ph2e L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 670 0 0 {name=l168 lab=ph2eb_n}
+C {lab_pin.sym} 3680 700 0 0 {name=l169 lab=ph2e_n}
+C {lab_pin.sym} 3720 730 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 3720 700 0 0 {name=l171 lab=vss}
+T {16 um, sets the complement rise against ph2e} 3760 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 900 0 0 {name=Mpb_ph2e L=0.15 W=180 nf=30 mult=1 ad=26.1 as=27.84 pd=188.7 ps=201.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 870 0 0 {name=l172 lab=vddd}
+C {lab_pin.sym} 3680 900 0 0 {name=l173 lab=ph2eb_n}
+C {lab_pin.sym} 3720 930 0 0 {name=l174 lab=ph2eb}
+C {lab_pin.sym} 3720 900 0 0 {name=l175 lab=vddd}
+T {180 um, 2.8 pF rises in 0.29 ns at ss_cold} 3760 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1000 0 0 {name=Mnb_ph2e L=0.15 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 970 0 0 {name=l176 lab=ph2eb}
+C {lab_pin.sym} 3680 1000 0 0 {name=l177 lab=ph2eb_n}
+C {lab_pin.sym} 3720 1030 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 3720 1000 0 0 {name=l179 lab=vss}
+T {70 um, 2.8 pF falls in 0.19 ns at ss_cold} 3760 990 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ def control(vdd, vddd):
     nodes = [f"v({node})" for pair in INTEGRATORS.values() for node in pair]
     supplies = ["i(vvdda)", "i(vvddd)"] + [f"i({name})" for name in REFERENCES]
     lines = [f".save v(douti) v(doutq) {' '.join(nodes)} {' '.join(supplies)}", ".control",
-             f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 0.5n"]
+             f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n"]
     window = f"from={begin:.6e} to={end:.6e}"
 
     # largest differential output of each integrator

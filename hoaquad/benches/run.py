@@ -28,7 +28,8 @@ def environment():
 
 
 def deck(title, includes, body):
-    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes] + [body, ".end", ""]
+    # KLU halves the run time of these transients; none of them runs .noise, which KLU breaks.
+    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes] + [".options klu", body, ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,120 @@
+..
+   ----------------------------------------------------------------------
+   design_notes.rst  Design failures of hoaquad, causes and fixes
+   ----------------------------------------------------------------------
+
+==========================
+hoaquad design notes
+==========================
+
+Each entry gives what failed, the cause and the fix. Figures name the bench
+that made them and come from the schematic unless marked otherwise.
+
+1. Switches
+===========
+
+1.1 Mid-rail switch too weak at ss_cold
+---------------------------------------
+
+A transmission gate of a 2 um / 0.15 um LVT nfet and a 4 um / 0.35 um LVT
+pfet reached 1.7 kohm at tt and 4.3 kohm at ss_cold near 0.95 V (bench
+switch). Swapping the pfet for a standard-threshold device at 0.15 um made it
+worse, 55 kohm at 1.0 V at ss_cold. The cause is the one the design review
+predicted: at 1.62 V and -40 C both devices sit near threshold around VCM.
+The fix is an LVT pair with its nfet body on a p-well tied to VCM (no body
+effect at mid-rail) and a pfet four times the nfet width. The unit
+(swtg, 2 um / 8 um) now measures 0.48 to 0.88 kohm at tt, 0.65 to 2.49
+kohm at ss_cold and 0.38 to 0.56 kohm at ff_hot over 0.6 to 1.2 V (bench
+switch, schematic). Every switch of the stages is a whole number of units,
+sized against its own capacitor.
+
+1.2 Subcircuit multiplier refused
+---------------------------------
+
+The first switch cell was placed with m = N. ngspice in the kit's hsa
+compatibility mode stopped with a Formula() error, which surfaced as "too
+few parameters" on an unrelated instance. The multiplier on a subcircuit
+instance is the cause. The fix is one cell per size (swtg, swtg2, swtg4,
+swtg8, swtg16), each a single finger-folded device pair.
+
+2. Netlisting
+=============
+
+2.1 xschem exit code 10
+-----------------------
+
+xschem wrote a complete netlist but exited with code 10 when a symbol's pin
+direction disagreed with the schematic's pin. The symbols of rail1 and rail2
+now carry the schematic's directions, and make reads xschem's log as well as
+its exit code.
+
+3. Comparator and clocks
+========================
+
+3.1 Comparator repeated its last decision at 1 mV
+-------------------------------------------------
+
+With the NAND latch fed straight from the StrongARM nodes, a 1 mV input after
+a 300 mV one of the other sign gave the old decision (bench cmp). The node
+whose NAND output is about to switch carries more Miller capacitance, and
+which node that is depends on the held state. One inv_1 and one inv_2 on
+each side now isolate the latch, so both nodes see the same load.
+
+3.2 Complement skew in the clock generator
+------------------------------------------
+
+The complement phases lagged their true phases by 0.25 ns at ss_cold (bench
+clkgen). The complement predriver was too weak for its output bank. A
+stronger predriver chain and nand2_4 phase gates brought it to 0.13 ns.
+
+3.3 Late comparator clock
+-------------------------
+
+As a NOR2 of ph2e, cmpclk rose 0.77 ns after ph2e at ss_cold, against 0.5 ns
+(bench clkgen). The series high-threshold pfets of the NOR were slow on a
+slow input. cmpclk is now NAND2(ph2eb, phase-2 enable) and an inverter,
+0.46 ns at ss_cold.
+
+4. Bias
+=======
+
+4.1 On-state reference of the start-up bench
+--------------------------------------------
+
+A reference copy started from a fast 1 us ramp also stayed off once the
+start-up circuit was removed, so the ratio was one leakage over another and
+could land near 1 by chance. The reference copy now starts from a steady
+supply with its mirror gate set in the on state, so its current does not
+depend on the start-up circuit.
+
+5. Amplifiers
+=============
+
+5.1 Second operating point in the loop bench
+--------------------------------------------
+
+Holding the floating level-shift and summing nodes through 1 Gohm from the
+outputs gave a second stable DC state with the input pair off and the outputs
+at 0 V (bench ota_loop). The summing nodes are now held at VCM through
+1 Gohm instead.
+
+5.2 Fold node too close to VDDA
+-------------------------------
+
+The standard pfet has a threshold near 1.0 V at L of 0.3 um and above, so
+the folded cascode ran out of headroom. The cascodes and their bias diode are
+LVT pfets at L = 0.5 um.
+
+5.3 DC gain of 65 dB
+--------------------
+
+With 0.15 um cascodes and input pair the gain was 65 dB at tt. Longer
+channels in the pair and the output nfet and the LVT cascode raised it to
+80 dB (bench ota_loop, tt).
+
+5.4 Transient start of the loop bench
+-------------------------------------
+
+A 1e15 ohm hold is below ngspice's gmin, so the bench's transient started
+from another state than its AC operating point. The transient keeps the
+1 Gohm holds, which the switched refresh overrides by a factor of about 1000.
