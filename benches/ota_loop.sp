@@ -22,7 +22,8 @@ vfar   vfar 0 0.9
 * ----------------------------------------------------------------------
 * OTA with its test fixtures
 * ----------------------------------------------------------------------
-* ibias comes from ib1 of an own bias cell; ib2 to ib4 end in NMOS diodes.
+* Each fixture has a bias cell. ib1 feeds the OTA and ib2 to ib4 end in
+* NMOS diodes.
 * Differential loop: series voltage (vac) and shunt current (iac) injection
 * at the inputs, combined after the run. Common-mode loop: current into the
 * CMFB sense node, once live and once with the CMFB mirror gate held at AC
@@ -229,7 +230,7 @@ xld_d d_d_op d_d_on d_d_sp d_d_sn hi lo vfar vdda 0 int1b
 * Output stack at the swing limits (DC only)
 * ----------------------------------------------------------------------
 * A DC servo at the inputs holds outp - outn at 0.6 V with the input common
-* mode at 0.9 V. Resistive feedback would let the input common mode follow
+* mode at 0.9 V, so each output sits 0.3 V from the common mode. Resistive feedback would let the input common mode follow
 * the outputs, and the operating point then falls into the state with both
 * outputs at ground.
 be_p   e_sp 0 v = 0.9 - (v(e_op) - v(e_on) - 0.6) / 2
@@ -275,7 +276,9 @@ let iq_op_ua = 1e6 * @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
 echo "ls_op_mv = $&ls_op_mv"
 echo "iq_op_ua = $&iq_op_ua"
 
-* output stack margin, Vds - Vdsat of the output device nearer its rail
+* output stack margin: Vds - Vdsat of MPO1 and MNO2 with outp - outn at
+* 0.6 V around the common mode the CMFB sets (outp near 1.2 V, outn near
+* 0.6 V), the smallest of the four over ota1 and ota2
 let mp1 = abs(@m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat])
 let mn1 = @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] - @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
 let mp2 = abs(@m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat])

@@ -75,6 +75,27 @@ As a NOR2 of ph2e, cmpclk rose 0.77 ns after ph2e at ss_cold, against 0.5 ns
 slow input. cmpclk is now NAND2(ph2eb, phase-2 enable) and an inverter,
 0.46 ns at ss_cold.
 
+3.4 Clock drivers too costly to simulate
+----------------------------------------
+
+The first clock generator drove each phase with four clkinv_16 cells and
+flattened to about 3,060 transistors, the DAC driver to about 890. A 1 us
+transient of the first stage took about 10 CPU minutes (bench ota_step, tt),
+which would put the 552-cycle modulator run far beyond the sign-off budget.
+The output drivers are now hand-sized inverters of one nfet and one pfet
+each (nf fingers), behind kit-cell logic: 188 devices in clkgen and 92 in
+dacdrv, with the same timing at every corner (benches clkgen and dacdrv).
+
+3.5 Complements and early phases after the driver change
+--------------------------------------------------------
+
+With the first inverter sizing ph1b rose 150 ps after ph1 fell at ss_cold,
+because the complement predriver was too small for its 220 um final stage.
+A 16 um / 40 um predriver brought the skew under 61 ps. One
+clkdlybuf4s50_1 then gave only 0.30 ns of early lead at ff_hot, and a cell
+delay spreads by about 2.2 times from ff_hot to ss_cold. Two
+clkdlybuf4s25_1 and a buf_1 give 0.33 to 0.72 ns (bench clkgen).
+
 4. Bias
 =======
 

@@ -41,12 +41,12 @@ C {lab_pin.sym} 180 600 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 220 630 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l16 lab=vss}
 T {10 uA for the PMOS cascode bias} 260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MPB2 L=0.6 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MPB2 L=0.6 W=0.85 nf=1 mult=1 ad=0.246 as=0.246 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 180 800 0 0 {name=l18 lab=vbcp}
 C {lab_pin.sym} 220 830 0 0 {name=l19 lab=vbcp}
 C {lab_pin.sym} 220 800 0 0 {name=l20 lab=vdda}
-T {weak diode, sets fold node near vdda - 0.3 V} 260 790 0 0 0.2 0.2 {}
+T {weak diode, leaves MP3 0.2 to 0.3 V of Vsd} 260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MPB3 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 180 1000 0 0 {name=l22 lab=vbp}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 220 1570 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 180 1600 0 0 {name=l34 lab=vbpo}
 C {lab_pin.sym} 220 1630 0 0 {name=l35 lab=vbpo}
 C {lab_pin.sym} 220 1600 0 0 {name=l36 lab=vdda}
-T {replica of MPO at 1/40} 260 1590 0 0 0.2 0.2 {}
+T {replica, one finger of MPO} 260 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPB5 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 180 1800 0 0 {name=l38 lab=vbp}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=vbno}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbno}
 C {lab_pin.sym} 620 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vss}
-T {replica of MNO at 1/40} 660 -10 0 0 0.2 0.2 {}
+T {replica, one finger of MNO} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPB6 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vbp}
@@ -95,49 +95,49 @@ C {lab_pin.sym} 580 400 0 0 {name=l50 lab=vcmb}
 C {lab_pin.sym} 620 430 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l52 lab=vss}
 T {replica of MC at 1/5} 660 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MT L=1 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MT L=1 W=56 nf=28 mult=1 ad=8.12 as=8.7 pd=64.12 ps=68.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l53 lab=tail}
 C {lab_pin.sym} 580 600 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 620 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l56 lab=vss}
-T {tail 250 uA, long for low noise} 660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M1 L=0.3 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {tail 280 uA, 2 um fingers like MB0, long for low noise} 660 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M1 L=0.3 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l57 lab=foldp}
 C {lab_pin.sym} 580 800 0 0 {name=l58 lab=inp}
 C {lab_pin.sym} 620 830 0 0 {name=l59 lab=tail}
 C {lab_pin.sym} 620 800 0 0 {name=l60 lab=vss}
 T {LVT pair, gm1 sets the phase-2 crossover} 660 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=M2 L=0.3 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=M2 L=0.3 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l61 lab=foldn}
 C {lab_pin.sym} 580 1000 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 620 1030 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 620 1000 0 0 {name=l64 lab=vss}
 T {LVT pair, gm1 sets the phase-2 crossover} 660 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3 L=1 W=170 nf=1 mult=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3 L=1 W=152 nf=19 mult=1 ad=23.2 as=23.2 pd=165.8 ps=165.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 580 1200 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 620 1230 0 0 {name=l67 lab=foldp}
 C {lab_pin.sym} 620 1200 0 0 {name=l68 lab=vdda}
-T {fixed fold source, long for low noise} 660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MP4 L=1 W=170 nf=1 mult=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed fold source, 8 um fingers like MPB1, long for low noise} 660 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MP4 L=1 W=152 nf=19 mult=1 ad=23.2 as=23.2 pd=165.8 ps=165.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l69 lab=vdda}
 C {lab_pin.sym} 580 1400 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 620 1430 0 0 {name=l71 lab=foldn}
 C {lab_pin.sym} 620 1400 0 0 {name=l72 lab=vdda}
-T {fixed fold source, long for low noise} 660 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MP3C L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed fold source, 8 um fingers like MPB1, long for low noise} 660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MP3C L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l73 lab=vdda}
 C {lab_pin.sym} 580 1600 0 0 {name=l74 lab=cmg}
 C {lab_pin.sym} 620 1630 0 0 {name=l75 lab=foldp}
 C {lab_pin.sym} 620 1600 0 0 {name=l76 lab=vdda}
 T {CMFB share of the fold current} 660 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MP4C L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MP4C L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 580 1800 0 0 {name=l78 lab=cmg}
 C {lab_pin.sym} 620 1830 0 0 {name=l79 lab=foldn}
 C {lab_pin.sym} 620 1800 0 0 {name=l80 lab=vdda}
 T {CMFB share of the fold current} 660 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPD L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPD L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} 980 0 0 0 {name=l82 lab=cmg}
 C {lab_pin.sym} 1020 30 0 0 {name=l83 lab=cmg}
@@ -149,18 +149,18 @@ C {lab_pin.sym} 980 200 0 0 {name=l86 lab=cmc}
 C {lab_pin.sym} 1020 230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l88 lab=vss}
 T {CMFB transconductor, low gm keeps the CM loop slow} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP5 L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP5 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l89 lab=foldp}
 C {lab_pin.sym} 980 400 0 0 {name=l90 lab=vbcp}
 C {lab_pin.sym} 1020 430 0 0 {name=l91 lab=o1p}
 C {lab_pin.sym} 1020 400 0 0 {name=l92 lab=vdda}
-T {PMOS cascode} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=MP6 L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode, wide for a low Vdsat at ff_hot} 1060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=MP6 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l93 lab=foldn}
 C {lab_pin.sym} 980 600 0 0 {name=l94 lab=vbcp}
 C {lab_pin.sym} 1020 630 0 0 {name=l95 lab=o1n}
 C {lab_pin.sym} 1020 600 0 0 {name=l96 lab=vdda}
-T {PMOS cascode} 1060 590 0 0 0.2 0.2 {}
+T {PMOS cascode, wide for a low Vdsat at ff_hot} 1060 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MN7 L=0.3 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l97 lab=o1p}
 C {lab_pin.sym} 980 800 0 0 {name=l98 lab=vbcn}
@@ -173,52 +173,52 @@ C {lab_pin.sym} 980 1000 0 0 {name=l102 lab=vbcn}
 C {lab_pin.sym} 1020 1030 0 0 {name=l103 lab=snkn}
 C {lab_pin.sym} 1020 1000 0 0 {name=l104 lab=vss}
 T {NMOS cascode} 1060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN9 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN9 L=1 W=20 nf=10 mult=1 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l105 lab=snkp}
 C {lab_pin.sym} 980 1200 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 1020 1230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l108 lab=vss}
-T {sink, long for low noise} 1060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MN10 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, 2 um fingers like MB0, long for low noise} 1060 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MN10 L=1 W=20 nf=10 mult=1 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 0 {name=l109 lab=snkn}
 C {lab_pin.sym} 980 1400 0 0 {name=l110 lab=ibias}
 C {lab_pin.sym} 1020 1430 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1020 1400 0 0 {name=l112 lab=vss}
-T {sink, long for low noise} 1060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MPO1 L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sink, 2 um fingers like MB0, long for low noise} 1060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MPO1 L=0.15 W=80 nf=40 mult=1 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 980 1600 0 0 {name=l114 lab=o1p}
 C {lab_pin.sym} 1020 1630 0 0 {name=l115 lab=outp}
 C {lab_pin.sym} 1020 1600 0 0 {name=l116 lab=vdda}
-T {output PMOS, driven by the first stage} 1060 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNO1 L=0.25 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output PMOS on the first stage, fingers match the replica} 1060 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNO1 L=0.25 W=60 nf=40 mult=1 ad=8.7 as=9.135 pd=71.6 ps=75.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 0 {name=l117 lab=outp}
 C {lab_pin.sym} 980 1800 0 0 {name=l118 lab=ngp}
 C {lab_pin.sym} 1020 1830 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1020 1800 0 0 {name=l120 lab=vss}
-T {output NMOS, driven through the level shift} 1060 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPO2 L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output NMOS behind the level shift, fingers match the replica} 1060 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPO2 L=0.15 W=80 nf=40 mult=1 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l121 lab=vdda}
 C {lab_pin.sym} 1380 0 0 0 {name=l122 lab=o1n}
 C {lab_pin.sym} 1420 30 0 0 {name=l123 lab=outn}
 C {lab_pin.sym} 1420 0 0 0 {name=l124 lab=vdda}
-T {output PMOS, driven by the first stage} 1460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNO2 L=0.25 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output PMOS on the first stage, fingers match the replica} 1460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNO2 L=0.25 W=60 nf=40 mult=1 ad=8.7 as=9.135 pd=71.6 ps=75.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l125 lab=outn}
 C {lab_pin.sym} 1380 200 0 0 {name=l126 lab=ngn}
 C {lab_pin.sym} 1420 230 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l128 lab=vss}
-T {output NMOS, driven through the level shift} 1460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RZ1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+T {output NMOS behind the level shift, fingers match the replica} 1460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RZ1 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l129 lab=o1p}
 C {lab_pin.sym} 1400 430 0 0 {name=l130 lab=zp}
 C {lab_pin.sym} 1380 400 0 0 {name=l131 lab=vss}
-T {nulling resistor, zero on the phase-1 output pole} 1460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RZ2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor, small enough that the loop gain above the zero stays below 0 dB at ss_cold} 1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RZ2 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l132 lab=o1n}
 C {lab_pin.sym} 1400 630 0 0 {name=l133 lab=zn}
 C {lab_pin.sym} 1380 600 0 0 {name=l134 lab=vss}
-T {nulling resistor, zero on the phase-1 output pole} 1460 590 0 0 0.2 0.2 {}
+T {nulling resistor, small enough that the loop gain above the zero stays below 0 dB at ss_cold} 1460 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=CM1 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l135 lab=zp}
 C {lab_pin.sym} 1400 830 0 0 {name=l136 lab=outp}

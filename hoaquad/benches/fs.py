@@ -18,11 +18,11 @@ IMAGE_BIN  = 10    # 3.25 MHz
 RIPPLE_BIN = 14    # 4.55 MHz
 OUTPUTS  = ("i1p", "i1n", "q1p", "q1n")
 
-# stimulus of each run; every run starts from the same reset
+# Stimulus of each run; every run starts from the same reset. The image tone
+# and the 4.55 MHz input tone share one run, since they fall on other bins.
 RUNS = {
     "off":    {"amp_img": 0,    "amp_diff": 0,    "amp_vdd": 0},
-    "image":  {"amp_img": 0.05, "amp_diff": 0,    "amp_vdd": 0},
-    "input":  {"amp_img": 0,    "amp_diff": 0.02, "amp_vdd": 0},
+    "input":  {"amp_img": 0.05, "amp_diff": 0.02, "amp_vdd": 0},
     "supply": {"amp_img": 0,    "amp_diff": 0,    "amp_vdd": 0.02},
 }
 
@@ -55,7 +55,7 @@ def record(folder, name):
 def figures(folder):
     runs = {name: record(folder, name) for name in RUNS}
     return {
-        "image_db": image_db(runs["image"], runs["off"], IMAGE_BIN),
+        "image_db": image_db(runs["input"], runs["off"], IMAGE_BIN),
         "psrr_db": rejection_db(runs["input"], runs["off"], runs["supply"], runs["off"], RIPPLE_BIN),
     }
 

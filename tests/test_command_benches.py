@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------
+# test_command_benches.py  Figures of the mod and fs benches
+# ----------------------------------------------------------------------
+
+import numpy
+import pytest
+
+from hoaquad.benches import fs, mod
+
+VDDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = numpy.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:>16}" for name in names)] + [" ".join(f"{value: .9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ideal_loop(count, amplitude, bin, record=512):
+    """Bits of the ideal second-order loop for a complex tone."""
+    pole = numpy.exp(3j * numpy.pi / 4)
+    tone = amplitude * numpy.exp(2j * numpy.pi * bin / record * numpy.arange(count))
+    first = second = 0j
+    bits = numpy.zeros(count, complex)
+    for index in range(count):
+        decision = (1 if second.real >= 0 else -1) + 1j * (1 if second.imag >= 0 else -1)
+        bits[index] = decision
+        first, second = pole * first + 0.3 * (tone[index] - decision), pole * second - 0.4j * first - 0.24 * pole * decision
+    return bits
+
+
+def mod_files(folder, bits, swap=False):
+    # grid of the linearized record: a quarter period from a quarter period before the first sample
+    time = mod.first_sample() - mod.PERIOD / 4 + numpy.arange(4 * len(bits)) * mod.PERIOD / 4
+    held = numpy.repeat(bits, 4)
+    high_i, high_q = (held.imag > 0, held.real > 0) if swap else (held.real > 0, held.imag > 0)
+    write_table(folder / "bits.txt", {"time": time, "v(douti)": VDDD * high_i, "v(doutq)": VDDD * high_q})
+
+
+LOG = """
+swing_i1 = 4.0e-01 at= 1e-06
+swing_q1 = 4.5e-01 at= 1e-06
+swing_i2 = 3.0e-01 at= 1e-06
+swing_q2 = 2.0e-01 at= 1e-06
+avg_vvdda = -3.0e-03 from= 1e-06 to= 2e-06
+avg_vvddd = -5.0e-04 from= 1e-06 to= 2e-06
+avg_vsrefp = -1.0e-05 from= 1e-06 to= 2e-06
+avg_vsrefn = 1.0e-05 from= 1e-06 to= 2e-06
+avg_vsvcm = 0 from= 1e-06 to= 2e-06
+"""
+
+
+@pytest.fixture
+def loop_bits():
+    return ideal_loop(mod.SETTLING + mod.RECORD, 0.5, 194)[mod.SETTLING:]
+
+
+def test_mod_reads_the_tone_swing_and_power(tmp_path, loop_bits):
+    mod_files(tmp_path, loop_bits)
+    values, record = mod.figures(tmp_path, LOG, 1.8, VDDD)
+    assert values["tone_dbfs"] == pytest.approx(-6.02, abs=0.3)
+    assert values["swing_v"] == pytest.approx(0.45)
+    # 1.8 * 3 mA + 1.8 * 0.5 mA + 1.15 * 10 uA - 0.65 * 10 uA
+    assert values["power_mw"] == pytest.approx(6.3 + 0.005, abs=1e-6)
+    assert numpy.array_equal(record, loop_bits)
+
+
+def test_mod_tone_is_on_the_positive_bin(tmp_path, loop_bits):
+    # I and Q swapped turn the tone to -194 and leave unshaped noise on +194
+    mod_files(tmp_path, loop_bits, swap=True)
+    values, _ = mod.figures(tmp_path, LOG, 1.8, VDDD)
+    assert values["tone_dbfs"] < -16
+
+
+def test_mod_reads_the_bits_on_their_own_clock_edge(tmp_path, loop_bits):
+    # bits a half period late change at the sampling instants, which must be refused
+    mod_files(tmp_path, loop_bits)
+    text = (tmp_path / "bits.txt").read_text().split("\n")
+    grid = numpy.loadtxt(text[1:-1])
+    grid[:, 1:] = numpy.roll(grid[:, 1:], 2, axis=0)
+    grid[1::4, 1:] = VDDD / 2
+    write_table(tmp_path / "bits.txt", {"time": grid[:, 0], "v(douti)": grid[:, 1], "v(doutq)": grid[:, 2]})
+    with pytest.raises(ValueError):
+        mod.figures(tmp_path, LOG, 1.8, VDDD)
+
+
+def test_mod_fails_without_its_data(tmp_path, loop_bits):
+    with pytest.raises(FileNotFoundError):
+        mod.figures(tmp_path, LOG, 1.8, VDDD)
+    mod_files(tmp_path, loop_bits)
+    with pytest.raises(Exception):
+        mod.figures(tmp_path, LOG.replace("swing_q2", "swing_x2"), 1.8, VDDD)
+
+
+# first stage
+def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0):
+    """Outputs of a stage at the record instants, with a large shared ring."""
+    count = fs.SETTLING + fs.RECORD
+    index = numpy.arange(count)
+    ringing = 0.3 * numpy.exp(2j * numpy.pi * 0.375 * index) * 0.999 ** index if ring else 0
+    image = 0
+    if image_ratio is not None:
+        image = 0.01 * (numpy.exp(2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index) + image_ratio * numpy.exp(-2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index))
+    ripple = wanted * 0.004 * numpy.exp(2j * numpy.pi * fs.RIPPLE_BIN / fs.RECORD * index) + supply * numpy.cos(2 * numpy.pi * fs.RIPPLE_BIN / fs.RECORD * index)
+    return (ringing + image + ripple)[fs.SETTLING:]
+
+
+def fs_file(folder, name, record):
+    instants = fs.first_sample() + numpy.arange(fs.RECORD) * fs.PERIOD
+    time = numpy.concatenate([[instants[0] - fs.PERIOD / 4], instants, [instants[-1] + fs.PERIOD / 8]])
+    padded = numpy.concatenate([[record[0]], record, [record[-1]]])
+    write_table(folder / f"fs_{name}.txt", {"time": time, "v(i1p)": 0.9 + padded.real / 2, "v(i1n)": 0.9 - padded.real / 2,
+                                             "v(q1p)": 0.9 + padded.imag / 2, "v(q1n)": 0.9 - padded.imag / 2})
+
+
+def test_fs_figures_known_answer(tmp_path):
+    # image 1e-3 (60 dB) under a ring 30 times the tone; supply gives 0.4 mV of a real tone
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3))
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    values = fs.figures(tmp_path)
+    assert values["image_db"] == pytest.approx(60.0, abs=0.1)
+    # a real tone of amplitude a has a / 2 in each sequence: 4 mV over 0.4 mV / sqrt(2)
+    assert values["psrr_db"] == pytest.approx(20 * numpy.log10(0.004 / (0.0004 / numpy.sqrt(2))), abs=0.05)
+
+
+def test_fs_supply_and_input_are_not_swapped(tmp_path):
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3))
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.04))
+    assert fs.figures(tmp_path)["psrr_db"] < 0
+
+
+def test_fs_fails_on_a_missing_run(tmp_path):
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3))
+    with pytest.raises(FileNotFoundError):
+        fs.figures(tmp_path)
