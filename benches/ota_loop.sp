@@ -10,16 +10,6 @@ vvcm   vcmsrc 0 0.9
 vfar   vfar 0 0.9
 
 * ----------------------------------------------------------------------
-* Sized switch cells
-* ----------------------------------------------------------------------
-* The [library] of hoaquad.toml lists only the unit swtg, so the sized
-* cells are read from their own netlists.
-.include $ROOT/build/netlist/swtg2.spice
-.include $ROOT/build/netlist/swtg4.spice
-.include $ROOT/build/netlist/swtg8.spice
-.include $ROOT/build/netlist/swtg16.spice
-
-* ----------------------------------------------------------------------
 * OTA with its test fixtures
 * ----------------------------------------------------------------------
 * Each fixture has a bias cell. ib1 feeds the OTA and ib2 to ib4 end in

@@ -139,3 +139,35 @@ channels in the pair and the output nfet and the LVT cascode raised it to
 A 1e15 ohm hold is below ngspice's gmin, so the bench's transient started
 from another state than its AC operating point. The transient keeps the
 1 Gohm holds, which the switched refresh overrides by a factor of about 1000.
+
+5.5 Phase margin lost at ss_cold
+--------------------------------
+
+At ss_cold ota1 showed 25 degrees and ota2 12 degrees (bench ota_loop).
+Above the nulling zero the loop gain flattened near 0 dB and crossed again
+at 440 to 860 MHz. Halving the nulling resistor in both amplifiers gave
+104.6 and 105.1 degrees at ss_cold, with tt and ff_hot still above 80
+degrees.
+
+5.6 Output quiescent current off its replica
+--------------------------------------------
+
+The class-AB quiescent current tracked the bias poorly (212 uA at ss_cold,
+800 uA at ff_hot). The kit bins its transistor models by finger width, and
+the single-finger output devices fell in another bin than their 2 um
+replicas. The output devices now have fingers as wide as their replicas:
+238, 430 and 754 uA per side at ss_cold, tt and ff_hot.
+
+5.7 Gain at ff_hot
+------------------
+
+The DC gain fell to 66 dB at ff_hot because the pfet cascode ran below
+saturation with the first-stage output at 1.33 V. Wider cascodes and a
+stronger bias diode restored 71.2 dB.
+
+5.8 Output common mode after the finger change
+----------------------------------------------
+
+After the output devices were refingered the output common mode fell to
+0.69 V, because the fold currents no longer matched the tail and the sinks.
+The fold sources were resized to match, which brought it back to 0.9 V.

@@ -46,7 +46,7 @@ C {lab_pin.sym} 220 770 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 180 800 0 0 {name=l18 lab=vbcp}
 C {lab_pin.sym} 220 830 0 0 {name=l19 lab=vbcp}
 C {lab_pin.sym} 220 800 0 0 {name=l20 lab=vdda}
-T {weak diode, leaves MP3 0.2 to 0.3 V of Vsd} 260 790 0 0 0.2 0.2 {}
+T {weak diode, keeps MP3 and MP5 out of triode from ss_cold to ff_hot} 260 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MPB3 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 180 1000 0 0 {name=l22 lab=vbp}

@@ -39,7 +39,7 @@ def control():
     lines = [f".save {nodes}", ".control", "set wr_vecnames", "set wr_singlescale"]
     for name, stimulus in RUNS.items():
         lines += [f"alterparam {key}={value}" for key, value in stimulus.items()]
-        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 0.5n", f"linearize {nodes}",
+        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n", f"linearize {nodes}",
                   f"wrdata fs_{name}.txt {nodes}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
