@@ -38,6 +38,7 @@ check: test signoff
 # Main job: the whole modulator at the typical corner, with its spectrum plot
 mod: netlists
 	$(SIGNOFF) sim signoff/hoaquad.toml mod --corner tt
+	$(PYTHON) -m hoaquad.benches.mod --plot build/signoff/hoaquad.sim.mod/spec/mod/tt build/mod_spectrum.png
 
 clean:
 	rm -rf build

@@ -137,3 +137,9 @@ def test_fs_fails_on_a_missing_run(tmp_path):
     fs_file(tmp_path, "input", stage_record(1e-3))
     with pytest.raises(FileNotFoundError):
         fs.figures(tmp_path)
+
+
+def test_mod_plot_writes_a_picture(tmp_path, loop_bits):
+    mod_files(tmp_path, loop_bits)
+    mod.plot(tmp_path, tmp_path / "spectrum.png")
+    assert (tmp_path / "spectrum.png").read_bytes()[:4] == b"\x89PNG"

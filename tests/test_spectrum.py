@@ -229,7 +229,6 @@ def test_no_response_is_refused():
 
 def test_spectrum_png(tmp_path):
     # An 800 x 400 PNG is written
-    pytest.importorskip("matplotlib")
     from hoaquad.plot import spectrum_png
 
     path = tmp_path / "spectrum.png"

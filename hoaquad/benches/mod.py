@@ -65,7 +65,24 @@ def figures(folder, log, vdd, vddd):
     }, record
 
 
+def plot(folder, path):
+    """Spectrum of a finished run's record, for the datasheet."""
+    from hoaquad.plot import spectrum_png
+
+    data = read_wrdata(Path(folder) / "bits.txt", single_scale=True)
+    vddd = max(data["v(douti)"].max(), data["v(doutq)"].max())
+    instants = clock_instants(first_sample(), PERIOD, RECORD)
+    record = complex_record(*(bits_to_levels(decisions(data["time"], data[name], instants, vddd / 2, swing=vddd))
+                              for name in ("v(douti)", "v(doutq)")))
+    spectrum_png(record, path, f"hoaquad, -6 dBFS tone at 4.9258 MHz ({Path(folder).name})", FS)
+
+
 def main():
+    if sys.argv[1:2] == ["--plot"]:
+        if len(sys.argv) != 4:
+            raise ValueError("usage: python3 -m hoaquad.benches.mod --plot RUN_FOLDER PNG")
+        plot(sys.argv[2], sys.argv[3])
+        return
     settings = environment()
     folder = settings["SIGNOFF_DIR"]
     vdd, vddd = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"])
