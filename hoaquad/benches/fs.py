@@ -2,11 +2,10 @@
 # fs.py  First-stage bench: image and supply rejection
 # ----------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 from hoaquad import FS
-from hoaquad.benches.run import ROOT, SimulationError, cpu_minutes, deck, environment, ngspice
+from hoaquad.benches.run import command, report, simulate
 from hoaquad.ngspice import clock_instants, read_wrdata, sample
 from hoaquad.spectrum import complex_record, image_db, rejection_db
 
@@ -17,6 +16,7 @@ RECORD   = 40
 IMAGE_BIN  = 10    # 3.25 MHz
 RIPPLE_BIN = 14    # 4.55 MHz
 OUTPUTS  = ("i1p", "i1n", "q1p", "q1n")
+CIRCUIT  = ("spice/stage1.spice", "benches/stage1.sp")
 
 # Stimulus of each run; every run starts from the same reset. The image tone
 # and the 4.55 MHz input tone share one run, since they fall on other bins.
@@ -61,19 +61,9 @@ def figures(folder):
 
 
 def main():
-    settings = environment()
-    folder = settings["SIGNOFF_DIR"]
-    text = deck("hoaquad first stage, image and supply", [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                ROOT / "spice" / "stage1.spice", ROOT / "benches" / "stage1.sp"], control())
-    ngspice(folder, "fs_run", text)
-    values = figures(folder) | {"cpu_minutes": cpu_minutes()}
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control())
+    report(figures(folder))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"fs bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("fs", main)

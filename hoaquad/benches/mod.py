@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from hoaquad import CENTRE_BIN, FS, RECORD, SIGNAL_BIN
-from hoaquad.benches.run import ROOT, SimulationError, cpu_minutes, deck, environment, measures, ngspice
+from hoaquad.benches.run import command, measures, report, simulate
 from hoaquad.ngspice import clock_instants, decisions, read_wrdata
 from hoaquad.spectrum import bits_to_levels, complex_record, tone_dbfs
 
@@ -23,7 +23,7 @@ def first_sample():
     return START + SETTLING * PERIOD + PERIOD / 4
 
 
-def control(vdd, vddd):
+def control():
     begin = first_sample() - PERIOD / 4
     end = first_sample() + (RECORD - 1) * PERIOD + PERIOD / 8
     nodes = [f"v({node})" for pair in INTEGRATORS.values() for node in pair]
@@ -83,21 +83,9 @@ def main():
             raise ValueError("usage: python3 -m hoaquad.benches.mod --plot RUN_FOLDER PNG")
         plot(sys.argv[2], sys.argv[3])
         return
-    settings = environment()
-    folder = settings["SIGNOFF_DIR"]
-    vdd, vddd = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"])
-    text = deck("hoaquad modulator, test tone", [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                ROOT / "spice" / "hoaquad_core.spice", ROOT / "benches" / "mod.sp"], control(vdd, vddd))
-    log = ngspice(folder, "mod_run", text)
-    values, _ = figures(folder, log, vdd, vddd)
-    values["cpu_minutes"] = cpu_minutes()
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    folder, settings, log = simulate("mod", "hoaquad modulator, test tone", ("spice/hoaquad_core.spice", "benches/mod.sp"), control())
+    report(figures(folder, log, float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"]))[0])
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"mod bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("mod", main)

@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,3 +62,25 @@ def measures(log, names):
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def simulate(name, title, circuit, control):
+    """Run a bench deck of the kit header, the cells, the circuit files and a control block, in the run folder."""
+    settings = environment()
+    folder = settings["SIGNOFF_DIR"]
+    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control)
+    return folder, settings, ngspice(folder, f"{name}_run", text)
+
+
+def report(values):
+    for name, value in (values | {"cpu_minutes": cpu_minutes()}).items():
+        print(f"{name} = {value:.6g}")
+
+
+def command(name, main):
+    """Run a bench's main; any failure exits non-zero, so the sign-off sees no figure."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,13 +2,13 @@
 # step.py  Settling of the first stage after a full DAC step
 # ----------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import numpy
 
 from hoaquad import FS
-from hoaquad.benches.run import ROOT, SimulationError, cpu_minutes, deck, environment, ngspice
+from hoaquad.benches import fs
+from hoaquad.benches.run import command, report, simulate
 from hoaquad.ngspice import read_wrdata
 
 PERIOD    = 1 / FS
@@ -71,19 +71,9 @@ def figures(folder):
 
 
 def main():
-    settings = environment()
-    folder = settings["SIGNOFF_DIR"]
-    text = deck("hoaquad first stage, DAC step", [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                ROOT / "spice" / "stage1.spice", ROOT / "benches" / "stage1.sp"], control())
-    ngspice(folder, "step_run", text)
-    values = figures(folder) | {"cpu_minutes": cpu_minutes()}
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    folder, _, _ = simulate("step", "hoaquad first stage, DAC step", fs.CIRCUIT, control())
+    report(figures(folder))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"step bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("step", main)
