@@ -171,3 +171,40 @@ stronger bias diode restored 71.2 dB.
 After the output devices were refingered the output common mode fell to
 0.69 V, because the fold currents no longer matched the tail and the sinks.
 The fold sources were resized to match, which brought it back to 0.9 V.
+
+5.9 Level shift still off after reset at ss_cold
+------------------------------------------------
+
+The first-stage DAC step settled in 37.7 ns at ss_cold against 30 ns, with
+a step of 217 mV instead of 300 mV (bench ota_step). The operating point
+leaves the floating level-shift nodes of the class-AB stage at about VDDA/2
+while the stage starts with its outputs at ground, so the shift starts
+850 mV from its refreshed value. The 50 fF refresh capacitor, its
+0.5 um switches (34 kohm at 0.8 V) and the 10 uA replicas remove only about
+45 mV a cycle, so twelve cycles after reset the output stage carries 1 to
+28 uA instead of 238 uA. The loop bench did not show it, because its holds
+start every copy at the refreshed value. A trial netlist outside the
+project with a 20 um square refresh capacitor, 2 um / 8 um refresh switches
+and four-finger replicas reached the target within 6 mV by cycle 12 and a
+full 300 mV step, but still settled in 33.8 ns. That change is not taken
+yet, and the row stays open.
+
+5.10 Slower loop in the stage than in the loop bench
+----------------------------------------------------
+
+With the level shift recovered, the settling tail at ss_cold is an
+exponential of 4.5 ns, where the 63.6 MHz crossover of bench ota_loop would
+give 2.5 ns, so the loop in the real stage crosses near 35 MHz. One
+difference from the loop bench is that the far plates of the sampling
+capacitors are joined across the pair in phase 2 rather than held at a fixed
+voltage. The cause is not found yet.
+
+5.11 First-stage figures at ss_cold
+-----------------------------------
+
+Over five mismatch samples the image ratio at mid-code read 31.0 to 40.4 dB
+at ss_cold against 40 dB, and the supply rejection 8.4 to 57.2 dB against
+34 dB (bench fs, sign-off run 1). At tt and ff_hot the supply rejection
+passes and the image ratio passes but for one ff_hot sample at 37.8 dB. The
+cause is not found yet. The level shift of note 5.9 is the first suspect at
+ss_cold, since the bench records cycles 24 to 63 after reset.

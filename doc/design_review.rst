@@ -33,9 +33,10 @@ The table lists every finding with its severity and fix.
        figures of a perfect stage.
      - Each first-stage figure is the complex difference of a stimulus-on
        and a stimulus-off run with the same start.
-     - Bench fs (rows fs_image, fs_psrr), which runs off, image, input and
-       supply records from one reset. Unit test of the difference on a
-       synthetic ringing record (tests/test_spectrum.py).
+     - Bench fs (rows fs_image, fs_psrr), which runs off, input (image and
+       4.55 MHz tones together) and supply records from one reset. Unit
+       tests of the difference on synthetic ringing records
+       (tests/test_spectrum.py, tests/test_command_benches.py).
    * - R2
      - high
      - A plain transmission gate at 0.9 V does not conduct at ss_cold, and
@@ -91,7 +92,8 @@ The table lists every finding with its severity and fix.
      - One modulator run per corner, short first-stage records, one deck
        per corner and sample, a budget of 150 CPU-minutes.
      - Benches mod, fs and ota_step print their CPU minutes; the README
-       records them.
+       records them. Not met: sign-off run 1 took about 310 CPU-minutes
+       (57 minutes on 8 cores), twice the budget.
    * - R10
      - medium
      - OTA noise reaches the input through a gain of 10, so thermal SNR is
