@@ -189,15 +189,26 @@ and four-finger replicas reached the target within 6 mV by cycle 12 and a
 full 300 mV step, but still settled in 33.8 ns. That change is not taken
 yet, and the row stays open.
 
-5.10 Slower loop in the stage than in the loop bench
-----------------------------------------------------
+5.10 First crossover is no measure of settling
+-----------------------------------------------
 
-With the level shift recovered, the settling tail at ss_cold is an
-exponential of 4.5 ns, where the 63.6 MHz crossover of bench ota_loop would
-give 2.5 ns, so the loop in the real stage crosses near 35 MHz. One
-difference from the loop bench is that the far plates of the sampling
-capacitors are joined across the pair in phase 2 rather than held at a fixed
-voltage. The cause is not found yet.
+With the level shift recovered (trial netlist of note 5.9), the settling
+tail at ss_cold is one exponential of 4.4 to 4.6 ns, where a single pole at
+the 63.6 MHz crossover of bench ota_loop would give 2.5 ns. A loop break
+inside the real stage (static phase 2, trial netlist, ss_cold) gave the same
+loop gain as the loop bench within 0.2 dB from 1 to 300 MHz, so the bench
+models the stage correctly. The loop gain flattens into a shelf just below
+0 dB from about 30 to 300 MHz, and its low-frequency asymptote crosses near
+48 MHz. The first 0 dB crossing and its margin look good because of the
+shelf, but they do not set the settling. Doubling every phase-2 switch moved
+the time constant only from 4.5 to 4.3 ns, and the tail and the common-mode
+loop differ by under 10 mV and 1.2 mV between the two runs, so neither slew
+nor the common-mode loop is the cause. In trial netlists a Miller capacitor
+of 0.56 times the area, with a longer nulling resistor, settled in 26.7 ns at
+ss_cold and 16.9 ns at tt, with ota_pm 74.1 and 79.0 degrees and cmfb_pm
+60.7 and 52.6 degrees. That cuts Cm, which the plan rules out for the
+crossover, so it is not taken. The loop bench should report the closed-loop
+time constant of the phase-2 fixture next to the crossover.
 
 5.11 First-stage figures at ss_cold
 -----------------------------------
@@ -207,4 +218,8 @@ at ss_cold against 40 dB, and the supply rejection 8.4 to 57.2 dB against
 34 dB (bench fs, sign-off run 1). At tt and ff_hot the supply rejection
 passes and the image ratio passes but for one ff_hot sample at 37.8 dB. The
 cause is not found yet. The level shift of note 5.9 is the first suspect at
-ss_cold, since the bench records cycles 24 to 63 after reset.
+ss_cold, since the bench records cycles 24 to 63 after reset. With the trial
+netlist of note 5.9 in both amplifiers, one run without mismatch at ss_cold
+gave 50.4 dB of image ratio and 52.1 dB of supply rejection. No run without
+mismatch was made on the committed circuits, so this does not yet show
+that the level shift is the cause.
