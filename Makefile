@@ -9,9 +9,13 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists test signoff check mod clean
+.PHONY: all setup netlists test signoff check mod crossed clean
 
 all: netlists
+
+# Python packages of the benches and tests
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # xschem netlists, one per leaf
 netlists: $(NETLISTS)
@@ -23,11 +27,11 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xs
 	@! grep -q '^Error' $(NETLIST)/$*.log
 	@test -s $@
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the open rows are printed after it.
-signoff: netlists
+signoff: setup netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -36,9 +40,22 @@ signoff: netlists
 check: test signoff
 
 # Main job: the whole modulator at the typical corner, with its spectrum plot
-mod: netlists
+mod: setup netlists
 	$(SIGNOFF) sim signoff/hoaquad.toml mod --corner tt
 	$(PYTHON) -m hoaquad.benches.mod --plot build/signoff/hoaquad.sim.mod/spec/mod/tt build/mod_spectrum.png
+
+# Crossed corners of the block benches, outside CI. Every corner of a bench
+# goes in one call, because two calls of one bench share one run folder.
+CROSSED         := ss_hv_cold,ss_lv_hot,ff_lv_hot,ff_hv_cold,ss_cold_rclo,ff_hot_rchi,sf_tt,fs_tt
+CROSSED_BENCHES ?= switch cmp clkgen dacdrv startup ota_loop ota_step
+
+crossed: setup netlists
+	@mkdir -p build/crossed; status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	    $(SIGNOFF) sim signoff/crossed/crossed.toml $$bench --corner $(CROSSED) -j 3 \
+	        --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || status=1; \
+	    cat build/crossed/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

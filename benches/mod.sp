@@ -1,15 +1,11 @@
 * mod.sp  Whole modulator converting the -6 dBFS complex test tone
 
 * ----------------------------------------------------------------------
-* Test conditions
+* Test conditions; period, start and the reference levels come from the
+* command bench
 * ----------------------------------------------------------------------
-.param period = {1/13e6}
-.param start  = 10n
-.param ftone  = {194/512*13e6}
+.param ftone  = {194/(512*period)}
 .param amp    = 0.125
-.param vcm    = 0.9
-.param vrefp  = 1.15
-.param vrefn  = 0.65
 
 * ----------------------------------------------------------------------
 * Supplies and references, each reference through 1 kohm

@@ -1,24 +1,24 @@
 * stage1.sp  First complex stage with its decisions held
 
 * ----------------------------------------------------------------------
-* Test conditions, stimuli off by default
+* Test conditions, stimuli off by default; period, start and the
+* reference levels come from the command bench
 * ----------------------------------------------------------------------
-.param period   = {1/13e6}
-.param start    = 10n
-.param vcm      = 0.9
-.param vrefp    = 1.15
-.param vrefn    = 0.65
 .param fimage   = 3.25e6
 .param fripple  = 4.55e6
 .param amp_img  = 0
 .param amp_diff = 0
 .param amp_vdd  = 0
 .param tflip    = 1
+.param tstim    = {start+6*period}
 
 * ----------------------------------------------------------------------
 * Supplies and references; VDDA carries the ripple of the supply test
 * ----------------------------------------------------------------------
-vvdda  vdda  0 sin({vdd} {amp_vdd} {fripple} 0 0 0)
+* Every stimulus starts at tstim, four cycles after reset, from a zero
+* crossing. The stage leaves reset through a large-signal recovery, so a
+* stimulus present before then would change the ring it starts with.
+vvdda  vdda  0 sin({vdd} {amp_vdd} {fripple} {tstim} 0 0)
 vvddd  vddd  0 {vddd}
 vsrefp srefp 0 {vrefp}
 vsrefn srefn 0 {vrefn}
@@ -41,16 +41,17 @@ rdq    sdq   dq 1k
 
 * ----------------------------------------------------------------------
 * Complex inputs: the image tone at +3.25 MHz and the 4.55 MHz tone,
-* both positive sequence (I = cos, Q = sin), amplitudes per rail
+* both positive sequence (I = cos, Q = sin), amplitudes per rail. I
+* starts a quarter period ahead of tstim so that it is a cosine from there.
 * ----------------------------------------------------------------------
-vip1   sip   sip2 sin(0 {amp_img/2} {fimage} 0 0 90)
-vip2   sip2  0    sin({vcm} {amp_diff/2} {fripple} 0 0 90)
-vin1   sin_  sin2 sin(0 {-amp_img/2} {fimage} 0 0 90)
-vin2   sin2  0    sin({vcm} {-amp_diff/2} {fripple} 0 0 90)
-vqp1   sqp   sqp2 sin(0 {amp_img/2} {fimage} 0 0 0)
-vqp2   sqp2  0    sin({vcm} {amp_diff/2} {fripple} 0 0 0)
-vqn1   sqn   sqn2 sin(0 {-amp_img/2} {fimage} 0 0 0)
-vqn2   sqn2  0    sin({vcm} {-amp_diff/2} {fripple} 0 0 0)
+vip1   sip   sip2 sin(0 {amp_img/2} {fimage} {tstim-0.25/fimage} 0 0)
+vip2   sip2  0    sin({vcm} {amp_diff/2} {fripple} {tstim-0.25/fripple} 0 0)
+vin1   sin_  sin2 sin(0 {-amp_img/2} {fimage} {tstim-0.25/fimage} 0 0)
+vin2   sin2  0    sin({vcm} {-amp_diff/2} {fripple} {tstim-0.25/fripple} 0 0)
+vqp1   sqp   sqp2 sin(0 {amp_img/2} {fimage} {tstim} 0 0)
+vqp2   sqp2  0    sin({vcm} {amp_diff/2} {fripple} {tstim} 0 0)
+vqn1   sqn   sqn2 sin(0 {-amp_img/2} {fimage} {tstim} 0 0)
+vqn2   sqn2  0    sin({vcm} {-amp_diff/2} {fripple} {tstim} 0 0)
 rip    sip   inip 1k
 rin    sin_  inin 1k
 rqp    sqp   inqp 1k
@@ -83,12 +84,24 @@ xs1   i1p i1n q1p q1n inip inin inqp inqn vrefp vrefn vcm
 + ta0 ta1 ta2 ta3 ta4 tc0 tc1 tc2 tc3 tc4 rst ib1 ib2 vdda vddd 0 stage1
 
 * ----------------------------------------------------------------------
-* Load: the second stage's switched capacitors, its amplifier nodes on
-* VCM, so each output sees Cg as it does in the modulator
+* Load: the sampling network of the second stage, as drawn in sc2. Its
+* top plates see only VCM while the second-stage amplifier holds its
+* summing nodes there, so the rest of sc2 is left out.
 * ----------------------------------------------------------------------
-xload vcm vcm vcm vcm vcm vcm vcm vcm i1p i1n q1p q1n vrefp vrefn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb pi pib ni nib pq pqb nq nqb
-+ rst vdda vddd 0 sc2
+.subckt nextg gp gn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda
+xgn   gp bn ph1 ph1b vcm vdda swtg
+xgp   gn bp ph1 ph1b vcm vdda swtg
+xcgn  tn bn sky130_fd_pr__cap_mim_m3_1 W=10.77 L=10.77 MF=1 m=1
+xcgp  tp bp sky130_fd_pr__cap_mim_m3_1 W=10.77 L=10.77 MF=1 m=1
+xtvn  tn vcm ph1e ph1eb vcm vdda swtg4
+xtsn  tn vcm ph2e ph2eb vcm vdda swtg4
+xtvp  tp vcm ph1e ph1eb vcm vdda swtg4
+xtsp  tp vcm ph2e ph2eb vcm vdda swtg4
+xshg  bn bp ph2 ph2b vcm vdda swtg
+.ends
+
+xloadi q1p q1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
+xloadq i1n i1p vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
 cbias3 ib3 0 10f
 cbias4 ib4 0 10f
 ccmp   cmpclk 0 30f

@@ -222,4 +222,110 @@ ss_cold, since the bench records cycles 24 to 63 after reset. With the trial
 netlist of note 5.9 in both amplifiers, one run without mismatch at ss_cold
 gave 50.4 dB of image ratio and 52.1 dB of supply rejection. No run without
 mismatch was made on the committed circuits, so this does not yet show
-that the level shift is the cause.
+that the level shift is the cause. Note 5.12 gives the cause.
+
+5.12 Latch of the amplifier during reset
+----------------------------------------
+
+With RST high, every stage-1 amplifier of the fs and ota_step benches sat
+with both outputs near ground, its summing nodes shorted to them and its
+input pair off (ss_cold, trial netlists of this section). The fold sources
+then push about 140 uA into each first-stage output, which turns the output
+pfet off while the level shift keeps the output nfet on, so the state holds
+itself. The SC common-mode loop cannot pull it out, because it controls
+only 50 uA of the 240 uA fold current. The operating point lands there at
+ss_cold, and the stage leaves it only some cycles after RST falls, through
+a large-signal recovery that leaves the class-AB level shift about 0.85 V
+from its refreshed value. This is the start-up of notes 5.9 and 5.11.
+
+Four ways to precharge the level shift during reset were tried and each
+latched, low or high, because the VCM pin behind 1 kohm cannot hold the
+common mode of eight outputs that fight it: the output nfet gate to its
+replica, the output pfet gate to its replica, the summing nodes to VCM
+through switches (with and without the Ci short), and the output nfet held
+off. A precharge of the common-mode sense to its balanced value made it
+worse, because it disables the common-mode loop while RST is high. None of
+these circuits was kept.
+
+The fix is at the refresh instead. The refresh capacitor is now as large as
+the level shift (20 um square in ota1, 12.2 um in ota2), so an error halves
+every cycle, its switches are 2 um / 8 um, and the replicas that it is
+refreshed from have four fingers at 40 uA, so they are stiff enough to
+charge it. The output-stage current is unchanged, because the output
+devices are now ten times the replica. Bench ota_step prints the level-shift
+error and the output nfet current at the measured cycle: 0.5, 1.5 and
+-1.2 mV with 454, 231 and 809 uA at tt, ss_cold and ff_hot (schematic).
+
+5.13 First-stage stimulus through the start
+-------------------------------------------
+
+With the faster refresh, the fs premise check (a stimulus run may ring at
+4.875 MHz by at most 1.5 times the output that its stimulus forces) still
+refused both ss_cold samples: the input run rang 4.9 and 5.1 times as
+strongly and the supply run 30 and 48 times. The stimulus was present
+from time zero, so it changed the large-signal recovery of note 5.12 and
+with it the ring that each run starts from. Every stimulus of the fs bench
+now starts at a zero crossing four cycles after reset, once the recovery
+is over.
+
+5.14 Miller capacitor and settling at ss_cold
+---------------------------------------------
+
+Once the level shift was right at the measured cycle, ota_step still read
+37.6 ns at ss_cold with the 1.2 pF Miller capacitor, from the shelf of note
+5.10. More gm1 and a smaller Miller capacitor were compared in a
+phase-2 fixture of ota_loop with a DAC-like step (trial runs). The smaller
+capacitor wins at no power: 0.6 pF (17 um) with a 3 um nulling resistor
+settled in 19.1 ns in the fixture and 24.1 ns in ota_step at ss_cold. It
+failed two other rows, though. The phase-1 margin fell to 46.8 and 54.5
+degrees at ff_hot for 14 and 16 um squares, and the common-mode loop of
+ota1 kept only 40.9 degrees at ff_hot with 17 um (bench ota_loop), because
+the common-mode loop is compensated by the same capacitor. Dividing the
+common-mode sense with a capacitor to ground lowered its crossover but
+also its phase (33.4 degrees), and a capacitor on the common-mode mirror
+made it worse again, so neither was kept. The Miller capacitor is now a
+19 um square (0.75 pF) with a 3 um nulling resistor: ota_pm 86.4, 79.0 and
+69.6 degrees, cmfb_pm 60.7, 56.9 and 46.7 degrees at tt, ss_cold and ff_hot,
+and ota_settle 17.4, 27.1 and 13.4 ns (benches ota_loop and ota_step,
+schematic). The margins to cmfb_pm and ota_settle are small, 1.7 degrees
+and 2.9 ns.
+
+6. Capacitor ratios
+===================
+
+6.1 Trim step off by 3.5 %
+--------------------------
+
+The fixed plates of Cs1 and Cc1 held about 242 and 240 units, so the trim
+step was 0.386 % and 0.389 % against 0.4 %. The plates had been sized by
+area alone, while the kit's MIM model adds 0.15 um to each side. Cs1 and
+Cc1 are now exactly 250 of their own units at mid-code (18.47 um and
+28.55 um fixed plates), Ci is 2.50 pF in two 24.85 um plates, Cd 4.27 pF
+in three 26.52 um plates and Cdac equals Cs1 (19.14 um), each from
+C = 2 fF/um^2 (w + 0.15)(l + 0.15). Note that the kit's cap corners move
+the 0.15 um edge term to 0.055 and 0.245 um, which changes the step of a
+1.07 um unit against a large plate by about 16 % at the cap corners. The
+trim absorbs that, and the model's coefficient run is to print it.
+
+7. Simulation time
+==================
+
+7.1 Modulator run over its time-out
+-----------------------------------
+
+The whole-modulator bench took 46 to 52 CPU minutes a corner. In a
+13-cycle profile at tt (trial runs on a loaded host) the default
+settings took 178 s, without the 1 ns maximum step 159 s, with reltol
+3e-3 125 s, with trtol 20 125 s, with both and no maximum step 83 s,
+with reltol 5e-3 88 s and with gear integration 145 s. The mod bench now
+runs with reltol 3e-3 and trtol 20 and no maximum step. The first-stage
+and settling benches keep the defaults.
+
+7.2 First-stage load
+--------------------
+
+The fs and ota_step benches loaded stage 1 with a whole sc2, whose
+amplifier nodes sat on VCM. Only its sampling network reaches stage 1, so
+the benches now carry that network alone (the Cg plates with their
+switches, as drawn in sc2), which removes about 80 transistors from each
+run.

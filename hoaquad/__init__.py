@@ -8,6 +8,7 @@ from hoaquad.spectrum import (
     complex_record,
     difference,
     image_db,
+    natural_mode_ratio,
     rejection_db,
     sequences,
     sndr_db,

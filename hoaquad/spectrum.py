@@ -155,6 +155,25 @@ def rejection_db(wanted_on, wanted_off, unwanted_on, unwanted_off, bin):
     return _decibels(wanted, unwanted, "rejection")
 
 
+def natural_mode_ratio(on, off, natural_bin, stimulus_bins):
+    """Natural-mode bin of on - off over the sum of its stimulus bins.
+
+    A linear stage released from one reset rings alike in both runs, and a
+    stimulus switched on at the start excites its pole by at most the sum of
+    the amplitudes that it forces on its own bins (both sequences of each).
+    A ratio well above 1 says that the ring itself changed between the runs.
+    """
+    delta = difference(on, off)
+    spectrum = _spectrum(delta)
+    natural = abs(spectrum[_signed_bin(natural_bin, delta.size)])
+    forced = 0.0
+    for bin in stimulus_bins:
+        forced += sum(map(abs, sequences(delta, bin)))
+    if forced <= 1e-9 * np.abs(spectrum).max():
+        raise ValueError("the stimulus bins of on - off are empty")
+    return float(natural / forced)
+
+
 # ----------------------------------------------------------------------
 # SNDR of long records
 # ----------------------------------------------------------------------

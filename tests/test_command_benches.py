@@ -94,11 +94,11 @@ def test_mod_fails_without_its_data(tmp_path, loop_bits):
 
 
 # first stage
-def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0):
+def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0, ring_amplitude=0.3):
     """Outputs of a stage at the record instants, with a large shared ring."""
     count = fs.SETTLING + fs.RECORD
     index = numpy.arange(count)
-    ringing = 0.3 * numpy.exp(2j * numpy.pi * 0.375 * index) * 0.999 ** index if ring else 0
+    ringing = ring_amplitude * numpy.exp(2j * numpy.pi * 0.375 * index) * 0.999 ** index if ring else 0
     image = 0
     if image_ratio is not None:
         image = 0.01 * (numpy.exp(2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index) + image_ratio * numpy.exp(-2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index))
@@ -130,6 +130,32 @@ def test_fs_supply_and_input_are_not_swapped(tmp_path):
     fs_file(tmp_path, "input", stage_record(1e-3))
     fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.04))
     assert fs.figures(tmp_path)["psrr_db"] < 0
+
+
+def test_fs_refuses_a_ring_that_changes_with_the_input(tmp_path):
+    # the input run rings 0.1 V less than the off run, against 14 mV of stimulus output
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3, ring_amplitude=0.2))
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    with pytest.raises(ValueError, match="input run rings"):
+        fs.figures(tmp_path)
+
+
+def test_fs_refuses_a_ring_that_changes_with_the_supply(tmp_path):
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3))
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004, ring_amplitude=0.31))
+    with pytest.raises(ValueError, match="supply run rings"):
+        fs.figures(tmp_path)
+
+
+def test_fs_prints_the_ring_ratios(tmp_path):
+    fs_file(tmp_path, "off", stage_record(None, wanted=0))
+    fs_file(tmp_path, "input", stage_record(1e-3))
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    values = fs.figures(tmp_path)
+    assert values["natural_input"] < 1e-6
+    assert values["natural_supply"] < 1e-6
 
 
 def test_fs_fails_on_a_missing_run(tmp_path):

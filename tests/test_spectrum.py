@@ -10,6 +10,7 @@ from hoaquad.spectrum import (
     complex_record,
     difference,
     image_db,
+    natural_mode_ratio,
     rejection_db,
     sequences,
     sndr_db,
@@ -221,6 +222,40 @@ def test_no_response_is_refused():
     x = tone(0.5, SIGNAL_BIN)
     with pytest.raises(ValueError, match="zero"):
         image_db(x, x, SIGNAL_BIN)
+
+
+# ----------------------------------------------------------------------
+# Natural mode of the on/off difference
+# ----------------------------------------------------------------------
+
+def test_natural_mode_ratio_known_answer():
+    # 3 mV at the pole over 1 mV and 0.5 mV + 0.5 mV on the stimulus bins
+    off = tone(0.2, 15, 40)
+    on = off + tone(3e-3, 15, 40) + tone(1e-3, 10, 40) + tone(0.5e-3, 14, 40) + tone(0.5e-3, -14, 40)
+    assert natural_mode_ratio(on, off, 15, (10, 14)) == pytest.approx(1.5, rel=1e-9)
+    assert natural_mode_ratio(off, on, 15, (10, 14)) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_natural_mode_of_a_linear_start_stays_below_one():
+    # one complex pole at 3 pi / 4 released from the same state, with and without two tones
+    pole = 0.998 * np.exp(3j * np.pi / 4)
+    index = np.arange(48)
+    stimulus = 0.05 * np.exp(2j * np.pi * 10 / 40 * index) + 0.02 * np.exp(2j * np.pi * 14 / 40 * index)
+    runs = []
+    for drive in (np.zeros(48), stimulus):
+        state, out = 0.4 + 0.1j, []
+        for value in drive + 0.5:
+            out.append(state)
+            state = pole * state + 0.3 * value
+        runs.append(np.array(out)[8:])
+    ratio = natural_mode_ratio(runs[1], runs[0], 15, (10, 14))
+    assert 0.2 < ratio < 1.0
+
+
+def test_natural_mode_needs_a_stimulus():
+    x = tone(0.2, 15, 40)
+    with pytest.raises(ValueError, match="empty"):
+        natural_mode_ratio(x + tone(1e-3, 15, 40), x, 15, (10, 14))
 
 
 # ----------------------------------------------------------------------

@@ -59,30 +59,30 @@ C {lab_pin.sym} 180 1200 0 0 {name=l26 lab=vbcn}
 C {lab_pin.sym} 220 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l28 lab=vss}
 T {weak diode, sets sink drains near 0.3 V} 260 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MB4 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MB4 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l29 lab=vbpo}
 C {lab_pin.sym} 180 1400 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 220 1430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l32 lab=vss}
-T {10 uA into the output PMOS replica} 260 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPB4 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 uA into the output PMOS replica, stiff enough to refresh CRL} 260 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPB4 L=0.15 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 180 1600 0 0 {name=l34 lab=vbpo}
 C {lab_pin.sym} 220 1630 0 0 {name=l35 lab=vbpo}
 C {lab_pin.sym} 220 1600 0 0 {name=l36 lab=vdda}
-T {replica, one finger of MPO} 260 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPB5 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {replica, four fingers of MPO} 260 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPB5 L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 180 1800 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 220 1830 0 0 {name=l39 lab=vbno}
 C {lab_pin.sym} 220 1800 0 0 {name=l40 lab=vdda}
-T {10 uA into the output NMOS replica} 260 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNB5 L=0.25 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 uA into the output NMOS replica, stiff enough to refresh CRL} 260 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNB5 L=0.25 W=6 nf=4 mult=1 ad=0.87 as=1.305 pd=7.16 ps=10.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=vbno}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbno}
 C {lab_pin.sym} 620 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vss}
-T {replica, one finger of MNO} 660 -10 0 0 0.2 0.2 {}
+T {replica, four fingers of MNO} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPB6 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vbp}
@@ -231,46 +231,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=CLS1 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1400 1170 0 0 {name=l139 lab=o1p}
 C {lab_pin.sym} 1400 1230 0 0 {name=l140 lab=ngp}
 T {level shift, large against the MNO gate} 1460 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1400 0 0 {name=CRL1 model=cap_mim_m3_1 W=3.54 L=3.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1400 0 0 {name=CRL1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l141 lab=lsap}
 C {lab_pin.sym} 1400 1430 0 0 {name=l142 lab=lsbp}
-T {level-shift refresh} 1460 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=SLA1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {level-shift refresh, as large as the shift, so an error halves every cycle} 1460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=SLA1N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l143 lab=lsap}
 C {lab_pin.sym} 1380 1600 0 0 {name=l144 lab=ph1}
 C {lab_pin.sym} 1420 1630 0 0 {name=l145 lab=vbpo}
 C {lab_pin.sym} 1420 1600 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1800 0 0 {name=SLA1P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1800 0 0 {name=SLA1P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l147 lab=lsap}
 C {lab_pin.sym} 1380 1800 0 0 {name=l148 lab=ph1b}
 C {lab_pin.sym} 1420 1830 0 0 {name=l149 lab=vbpo}
 C {lab_pin.sym} 1420 1800 0 0 {name=l150 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=SLB1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=SLB1N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l151 lab=lsbp}
 C {lab_pin.sym} 1780 0 0 0 {name=l152 lab=ph1}
 C {lab_pin.sym} 1820 30 0 0 {name=l153 lab=vbno}
 C {lab_pin.sym} 1820 0 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=SLB1P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=SLB1P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l155 lab=lsbp}
 C {lab_pin.sym} 1780 200 0 0 {name=l156 lab=ph1b}
 C {lab_pin.sym} 1820 230 0 0 {name=l157 lab=vbno}
 C {lab_pin.sym} 1820 200 0 0 {name=l158 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=SLC1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=SLC1N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l159 lab=lsap}
 C {lab_pin.sym} 1780 400 0 0 {name=l160 lab=ph2}
 C {lab_pin.sym} 1820 430 0 0 {name=l161 lab=o1p}
 C {lab_pin.sym} 1820 400 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=SLC1P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=SLC1P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l163 lab=lsap}
 C {lab_pin.sym} 1780 600 0 0 {name=l164 lab=ph2b}
 C {lab_pin.sym} 1820 630 0 0 {name=l165 lab=o1p}
 C {lab_pin.sym} 1820 600 0 0 {name=l166 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=SLD1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=SLD1N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l167 lab=lsbp}
 C {lab_pin.sym} 1780 800 0 0 {name=l168 lab=ph2}
 C {lab_pin.sym} 1820 830 0 0 {name=l169 lab=ngp}
 C {lab_pin.sym} 1820 800 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=SLD1P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=SLD1P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 0 {name=l171 lab=lsbp}
 C {lab_pin.sym} 1780 1000 0 0 {name=l172 lab=ph2b}
 C {lab_pin.sym} 1820 1030 0 0 {name=l173 lab=ngp}
@@ -279,46 +279,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=CLS2 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1800 1170 0 0 {name=l175 lab=o1n}
 C {lab_pin.sym} 1800 1230 0 0 {name=l176 lab=ngn}
 T {level shift, large against the MNO gate} 1860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=CRL2 model=cap_mim_m3_1 W=3.54 L=3.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1400 0 0 {name=CRL2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 0 {name=l177 lab=lsan}
 C {lab_pin.sym} 1800 1430 0 0 {name=l178 lab=lsbn}
-T {level-shift refresh} 1860 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1600 0 0 {name=SLA2N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {level-shift refresh, as large as the shift, so an error halves every cycle} 1860 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1600 0 0 {name=SLA2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l179 lab=lsan}
 C {lab_pin.sym} 1780 1600 0 0 {name=l180 lab=ph1}
 C {lab_pin.sym} 1820 1630 0 0 {name=l181 lab=vbpo}
 C {lab_pin.sym} 1820 1600 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=SLA2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=SLA2P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l183 lab=lsan}
 C {lab_pin.sym} 1780 1800 0 0 {name=l184 lab=ph1b}
 C {lab_pin.sym} 1820 1830 0 0 {name=l185 lab=vbpo}
 C {lab_pin.sym} 1820 1800 0 0 {name=l186 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=SLB2N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=SLB2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l187 lab=lsbn}
 C {lab_pin.sym} 2180 0 0 0 {name=l188 lab=ph1}
 C {lab_pin.sym} 2220 30 0 0 {name=l189 lab=vbno}
 C {lab_pin.sym} 2220 0 0 0 {name=l190 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 200 0 0 {name=SLB2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 200 0 0 {name=SLB2P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 0 {name=l191 lab=lsbn}
 C {lab_pin.sym} 2180 200 0 0 {name=l192 lab=ph1b}
 C {lab_pin.sym} 2220 230 0 0 {name=l193 lab=vbno}
 C {lab_pin.sym} 2220 200 0 0 {name=l194 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 400 0 0 {name=SLC2N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 400 0 0 {name=SLC2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 0 {name=l195 lab=lsan}
 C {lab_pin.sym} 2180 400 0 0 {name=l196 lab=ph2}
 C {lab_pin.sym} 2220 430 0 0 {name=l197 lab=o1n}
 C {lab_pin.sym} 2220 400 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 600 0 0 {name=SLC2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 600 0 0 {name=SLC2P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 570 0 0 {name=l199 lab=lsan}
 C {lab_pin.sym} 2180 600 0 0 {name=l200 lab=ph2b}
 C {lab_pin.sym} 2220 630 0 0 {name=l201 lab=o1n}
 C {lab_pin.sym} 2220 600 0 0 {name=l202 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 800 0 0 {name=SLD2N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 800 0 0 {name=SLD2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l203 lab=lsbn}
 C {lab_pin.sym} 2180 800 0 0 {name=l204 lab=ph2}
 C {lab_pin.sym} 2220 830 0 0 {name=l205 lab=ngn}
 C {lab_pin.sym} 2220 800 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=SLD2P L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=SLD2P L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 970 0 0 {name=l207 lab=lsbn}
 C {lab_pin.sym} 2180 1000 0 0 {name=l208 lab=ph2b}
 C {lab_pin.sym} 2220 1030 0 0 {name=l209 lab=ngn}

@@ -61,14 +61,14 @@ C {ipin.sym} -600 740 0 0 {name=p51 lab=trimcb4}
 C {iopin.sym} -600 770 0 0 {name=p52 lab=vdda}
 
 T {n side: charge into sn moves outp} 0 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=Cin[1:0] model=cap_mim_m3_1 W=25.24 L=25.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=Cin[1:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l_Cin10_0 lab=sn}
 C {lab_pin.sym} 0 -670 0 0 {name=l_Cin10_1 lab=outp}
-T {Ci 2.59 pF in two plates: Cs1/0.3} 50 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=Csn model=cap_mim_m3_1 W=18.82 L=18.82 MF=1 spiceprefix=X}
+T {Ci 2.50 pF in two plates, so k1 = Cs1/Ci = 0.298} 50 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=Csn model=cap_mim_m3_1 W=18.47 L=18.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -730 0 0 {name=l_Csn_0 lab=tn}
 C {lab_pin.sym} 300 -670 0 0 {name=l_Csn_1 lab=bsn}
-T {fixed Cs, 233 units (0.72 pF)} 350 -720 0 0 0.2 0.2 {}
+T {fixed Cs, 233 units of 2.98 fF (0.694 pF)} 350 -720 0 0 0.2 0.2 {}
 C {trims.sym} 600 -650 0 0 {name=xtsn}
 C {lab_pin.sym} 600 -750 0 0 {name=l_xtsn_0 lab=tn}
 C {lab_pin.sym} 600 -550 0 0 {name=l_xtsn_1 lab=bsn}
@@ -84,18 +84,18 @@ C {lab_pin.sym} 680 -630 0 0 {name=l_xtsn_10 lab=trimab1}
 C {lab_pin.sym} 680 -610 0 0 {name=l_xtsn_11 lab=trimab2}
 C {lab_pin.sym} 680 -590 0 0 {name=l_xtsn_12 lab=trimab3}
 C {lab_pin.sym} 680 -570 0 0 {name=l_xtsn_13 lab=trimab4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=Cdacn model=cap_mim_m3_1 W=19.51 L=19.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=Cdacn model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -730 0 0 {name=l_Cdacn_0 lab=tn}
 C {lab_pin.sym} 900 -670 0 0 {name=l_Cdacn_1 lab=bdn}
-T {Cdac = Cs1 (0.78 pF), apart from Cs so reference charge is data independent} 950 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=Cdn[2:0] model=cap_mim_m3_1 W=26.93 L=26.93 MF=1 spiceprefix=X}
+T {Cdac = Cs1 at mid-code (0.744 pF), apart from Cs so reference charge is data independent} 950 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=Cdn[2:0] model=cap_mim_m3_1 W=26.52 L=26.52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -730 0 0 {name=l_Cdn20_0 lab=tn}
 C {lab_pin.sym} 1200 -670 0 0 {name=l_Cdn20_1 lab=bfn}
-T {Cd 1.707 Ci (4.41 pF) in three plates} 1250 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -700 0 0 {name=Ccn model=cap_mim_m3_1 W=28.99 L=28.99 MF=1 spiceprefix=X}
+T {Cd 1.707 Ci (4.27 pF) in three plates} 1250 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -700 0 0 {name=Ccn model=cap_mim_m3_1 W=28.55 L=28.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -730 0 0 {name=l_Ccn_0 lab=tn}
 C {lab_pin.sym} 1500 -670 0 0 {name=l_Ccn_1 lab=bcn}
-T {fixed Cc, 233 units of 7.3 fF (1.70 pF)} 1550 -720 0 0 0.2 0.2 {}
+T {fixed Cc, 233 units of 7.07 fF (1.647 pF)} 1550 -720 0 0 0.2 0.2 {}
 C {trimc.sym} 1800 -650 0 0 {name=xtcn}
 C {lab_pin.sym} 1800 -750 0 0 {name=l_xtcn_0 lab=tn}
 C {lab_pin.sym} 1800 -550 0 0 {name=l_xtcn_1 lab=bcn}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1500 -440 0 0 {name=l_xfbn_2 lab=ph1}
 C {lab_pin.sym} 1500 -360 0 0 {name=l_xfbn_3 lab=ph1b}
 C {lab_pin.sym} 1480 -360 0 0 {name=l_xfbn_4 lab=vcm}
 C {lab_pin.sym} 1520 -360 0 0 {name=l_xfbn_5 lab=vdda}
-T {Cd 4.4 pF, 110 ohm at tt} 1550 -420 0 0 0.2 0.2 {}
+T {Cd 4.27 pF, 110 ohm at tt} 1550 -420 0 0 0.2 0.2 {}
 C {swtg4.sym} 1800 -400 0 0 {name=xcrn}
 C {lab_pin.sym} 1760 -400 0 0 {name=l_xcrn_0 lab=crossp}
 C {lab_pin.sym} 1840 -400 0 0 {name=l_xcrn_1 lab=bcn}
@@ -176,10 +176,10 @@ C {lab_pin.sym} 2120 -360 0 0 {name=l_xrstn_5 lab=vdda}
 T {integrator reset} 2150 -420 0 0 0.2 0.2 {}
 
 T {p side: mirror of the n side} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cip[1:0] model=cap_mim_m3_1 W=25.24 L=25.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cip[1:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l_Cip10_0 lab=sp}
 C {lab_pin.sym} 0 30 0 0 {name=l_Cip10_1 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Csp model=cap_mim_m3_1 W=18.82 L=18.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Csp model=cap_mim_m3_1 W=18.47 L=18.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l_Csp_0 lab=tp}
 C {lab_pin.sym} 300 30 0 0 {name=l_Csp_1 lab=bsp}
 C {trims.sym} 600 50 0 0 {name=xtsp}
@@ -197,13 +197,13 @@ C {lab_pin.sym} 680 70 0 0 {name=l_xtsp_10 lab=trimab1}
 C {lab_pin.sym} 680 90 0 0 {name=l_xtsp_11 lab=trimab2}
 C {lab_pin.sym} 680 110 0 0 {name=l_xtsp_12 lab=trimab3}
 C {lab_pin.sym} 680 130 0 0 {name=l_xtsp_13 lab=trimab4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cdacp model=cap_mim_m3_1 W=19.51 L=19.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cdacp model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l_Cdacp_0 lab=tp}
 C {lab_pin.sym} 900 30 0 0 {name=l_Cdacp_1 lab=bdp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cdp[2:0] model=cap_mim_m3_1 W=26.93 L=26.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cdp[2:0] model=cap_mim_m3_1 W=26.52 L=26.52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l_Cdp20_0 lab=tp}
 C {lab_pin.sym} 1200 30 0 0 {name=l_Cdp20_1 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccp model=cap_mim_m3_1 W=28.99 L=28.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccp model=cap_mim_m3_1 W=28.55 L=28.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l_Ccp_0 lab=tp}
 C {lab_pin.sym} 1500 30 0 0 {name=l_Ccp_1 lab=bcp}
 C {trimc.sym} 1800 50 0 0 {name=xtcp}

@@ -4,19 +4,23 @@
 
 from pathlib import Path
 
-from hoaquad import FS
-from hoaquad.benches.run import command, report, simulate
+from hoaquad.benches.run import PERIOD, START, command, report, simulate
 from hoaquad.ngspice import clock_instants, read_wrdata, sample
-from hoaquad.spectrum import complex_record, image_db, rejection_db
+from hoaquad.spectrum import complex_record, image_db, natural_mode_ratio, rejection_db
 
-PERIOD   = 1 / FS
-START    = 10e-9
-SETTLING = 24
-RECORD   = 40
-IMAGE_BIN  = 10    # 3.25 MHz
-RIPPLE_BIN = 14    # 4.55 MHz
+SETTLING    = 8
+RECORD      = 40
+IMAGE_BIN   = 10    # 3.25 MHz
+RIPPLE_BIN  = 14    # 4.55 MHz
+NATURAL_BIN = 15    # 4.875 MHz, the stage's own pole
 OUTPUTS  = ("i1p", "i1n", "q1p", "q1n")
 CIRCUIT  = ("spice/stage1.spice", "benches/stage1.sp")
+
+# A linear stage gives at most 1; the margin covers the damped pole's leakage.
+NATURAL_LIMIT = 1.5
+
+# The time-step settings of the mod bench, in all three runs alike
+OPTIONS = "reltol=3e-3 trtol=20"
 
 # Stimulus of each run; every run starts from the same reset. The image tone
 # and the 4.55 MHz input tone share one run, since they fall on other bins.
@@ -25,6 +29,7 @@ RUNS = {
     "input":  {"amp_img": 0.05, "amp_diff": 0.02, "amp_vdd": 0},
     "supply": {"amp_img": 0,    "amp_diff": 0,    "amp_vdd": 0.02},
 }
+STIMULUS_BINS = {"input": (IMAGE_BIN, RIPPLE_BIN), "supply": (RIPPLE_BIN,)}
 
 
 def first_sample():
@@ -39,7 +44,7 @@ def control():
     lines = [f".save {nodes}", ".control", "set wr_vecnames", "set wr_singlescale"]
     for name, stimulus in RUNS.items():
         lines += [f"alterparam {key}={value}" for key, value in stimulus.items()]
-        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n", f"linearize {nodes}",
+        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e}", f"linearize {nodes}",
                   f"wrdata fs_{name}.txt {nodes}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -54,14 +59,24 @@ def record(folder, name):
 
 def figures(folder):
     runs = {name: record(folder, name) for name in RUNS}
+
+    # The on/off difference holds only while the stage rings alike in both runs
+    ratios = {name: natural_mode_ratio(runs[name], runs["off"], NATURAL_BIN, bins)
+              for name, bins in STIMULUS_BINS.items()}
+    for name, ratio in ratios.items():
+        if ratio > NATURAL_LIMIT:
+            raise ValueError(f"the {name} run rings at 4.875 MHz {ratio:.2f} times as strongly as its stimulus "
+                             f"explains (at most {NATURAL_LIMIT}), so the stage is not linear from its start")
+
     return {
         "image_db": image_db(runs["input"], runs["off"], IMAGE_BIN),
         "psrr_db": rejection_db(runs["input"], runs["off"], runs["supply"], runs["off"], RIPPLE_BIN),
+        **{f"natural_{name}": ratio for name, ratio in ratios.items()},
     }
 
 
 def main():
-    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control())
+    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control(), OPTIONS)
     report(figures(folder))
 
 

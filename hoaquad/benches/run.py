@@ -9,7 +9,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from hoaquad import FS
+
 ROOT = Path(__file__).resolve().parents[2]
+
+# Test conditions of every stage and modulator deck
+START  = 10e-9       # first rising CLK edge
+PERIOD = 1 / FS
+VCM    = 0.9
+VREFP  = 1.15
+VREFN  = 0.65
 
 # ngspice goes on after these, so they are searched for in its log
 FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$")
@@ -28,9 +37,14 @@ def environment():
     return {name: os.environ[name] for name in names} | {"SIGNOFF_VDDD": os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"])}
 
 
-def deck(title, includes, body):
+def conditions():
+    """The shared test conditions as deck parameters."""
+    return f".param start={START:.6e} period={PERIOD:.9e} vcm={VCM} vrefp={VREFP} vrefn={VREFN}"
+
+
+def deck(title, includes, body, options=""):
     # KLU halves the run time of these transients; none of them runs .noise, which KLU breaks.
-    lines = [f"* {title}"] + [f'.include "{path}"' for path in includes] + [".options klu", body, ".end", ""]
+    lines = [f"* {title}", conditions()] + [f'.include "{path}"' for path in includes] + [f".options klu {options}".rstrip(), body, ".end", ""]
     return "\n".join(lines)
 
 
@@ -64,11 +78,11 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def simulate(name, title, circuit, control):
+def simulate(name, title, circuit, control, options=""):
     """Run a bench deck of the kit header, the cells, the circuit files and a control block, in the run folder."""
     settings = environment()
     folder = settings["SIGNOFF_DIR"]
-    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control)
+    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control, options)
     return folder, settings, ngspice(folder, f"{name}_run", text)
 
 

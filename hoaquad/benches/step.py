@@ -6,17 +6,19 @@ from pathlib import Path
 
 import numpy
 
-from hoaquad import FS
 from hoaquad.benches import fs
-from hoaquad.benches.run import command, report, simulate
+from hoaquad.benches.run import PERIOD, START, command, report, simulate
 from hoaquad.ngspice import read_wrdata
 
-PERIOD    = 1 / FS
-START     = 10e-9
-CYCLE     = 12        # the cycle whose phase 2 dumps the flipped decision
-TOLERANCE = 1e-3
+CYCLE      = 12        # the cycle whose phase 2 dumps the flipped decision
+TOLERANCE  = 1e-3
 RESOLUTION = 20e-12
-OUTPUTS   = ("i1p", "i1n")
+OUTPUTS    = ("i1p", "i1n")
+
+# Class-AB level shift of the I amplifier: the cap across o1p-ngp and the
+# replica voltages it is refreshed to, and the output nfet's drain current
+SHIFT   = ("xs1.xotai.o1p", "xs1.xotai.ngp", "xs1.xotai.vbpo", "xs1.xotai.vbno")
+CURRENT = "@m.xs1.xotai.xmno1.msky130_fd_pr__nfet_01v8[id]"
 
 
 def phase2_start():
@@ -29,10 +31,11 @@ def control():
     end = START + (CYCLE + 1) * PERIOD
     flip = START + (CYCLE - 1) * PERIOD + 0.75 * PERIOD
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
-    lines = [f".save {nodes}", ".control", "set wr_vecnames", "set wr_singlescale"]
-    for name, when in (("held", 1.0), ("flipped", flip)):
+    shift = " ".join(f"v({node})" for node in SHIFT)
+    lines = [f".save {nodes} {shift} {CURRENT}", ".control", "set wr_vecnames", "set wr_singlescale"]
+    for name, when, extra in (("held", 1.0, f" {shift} {CURRENT}"), ("flipped", flip, "")):
         lines += [f"alterparam tflip={when:.6e}", "reset", f"tran {RESOLUTION:.3e} {end:.6e} {begin:.6e} 0.1n",
-                  f"linearize {nodes}", f"wrdata step_{name}.txt {nodes}", "destroy all"]
+                  f"linearize {nodes}{extra}", f"wrdata step_{name}.txt {nodes}{extra}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -57,17 +60,24 @@ def settling_ns(time, step, start, end):
     return (last - start) * 1e9
 
 
+def output_stage(data, when):
+    """Level-shift error and output nfet current of the held run at when."""
+    value = {name: numpy.interp(when, data["time"], data[name]) for name in [f"v({node})" for node in SHIFT] + [CURRENT]}
+    o1p, ngp, vbpo, vbno = (value[f"v({node})"] for node in SHIFT)
+    return {"shift_error_mv": 1e3 * ((o1p - ngp) - (vbpo - vbno)), "output_ua": 1e6 * value[CURRENT]}
+
+
 def figures(folder):
     runs = {}
     for name in ("held", "flipped"):
-        data = read_wrdata(Path(folder) / f"step_{name}.txt", single_scale=True)
-        runs[name] = (data["time"], data["v(i1p)"] - data["v(i1n)"])
-    time, flipped = runs["flipped"]
-    held = numpy.interp(time, *runs["held"])
+        runs[name] = read_wrdata(Path(folder) / f"step_{name}.txt", single_scale=True)
+    held, flipped = runs["held"], runs["flipped"]
+    time = flipped["time"]
+    step = (flipped["v(i1p)"] - flipped["v(i1n)"]) - numpy.interp(time, held["time"], held["v(i1p)"] - held["v(i1n)"])
     end = START + (CYCLE + 1) * PERIOD - 1.0e-9    # just before ph2e opens
-    step = flipped - held
     return {"settle_ns": settling_ns(time, step, phase2_start(), end),
-            "step_mv": 1e3 * (numpy.interp(end, time, step) - numpy.interp(phase2_start(), time, step))}
+            "step_mv": 1e3 * (numpy.interp(end, time, step) - numpy.interp(phase2_start(), time, step)),
+            **output_stage(held, phase2_start() - 1e-9)}
 
 
 def main():
