@@ -128,6 +128,22 @@ rdcp   sp vfar 1e9
 rdcn   sn vfar 1e9
 .ends
 
+* ota1 integration with a DAC-like step: Cdac from each summing node to a
+* stepped plate, the rest of the summing-node load as in int2a
+.subckt int2s outp outn sp sn on off vfar vdda vss stp stn
+xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xcin   sp outn sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
+xsp    sp vfar on off vfar vdda pair16 c=59.0
+xsn    sn vfar on off vfar vdda pair16 c=59.0
+xdp    sp stp on off vfar vdda pair2 c=19.14
+xdn    sn stn on off vfar vdda pair2 c=19.14
+xop    vfar outp on off vfar vdda pair4 c=33.91
+xon    vfar outn on off vfar vdda pair4 c=33.91
+cpsp   sp vss 0.15p
+cpsn   sn vss 0.15p
+rdcp   sp vfar 1e9
+rdcn   sn vfar 1e9
+.ends
 * ota1 sampling: Ci only at the summing node, Cd Cc and next stage at the output
 .subckt int1a outp outn sp sn on off vfar vdda vss
 xcip   sn outp sky130_fd_pr__cap_mim_m3_1 W=35.36 L=35.36 MF=1 m=1
@@ -185,6 +201,12 @@ xa_i  a_i_sp a_i_sn a_i_gp a_i_gn a_i_op a_i_on lo hi hi lo vcmsrc vdda 0 dut1 i
 xla_i a_i_op a_i_on a_i_sp a_i_sn hi lo vfar vdda 0 int2a
 xa_d  a_d_sp a_d_sn a_d_gp a_d_gn a_d_op a_d_on lo hi hi lo vcmsrc vdda 0 dut1 cac=1 cdead=1
 xla_d a_d_op a_d_on a_d_sp a_d_sn hi lo vfar vdda 0 int2a
+
+* phase-2 step, 0.27 V on each Cdac plate
+vstp  s_stp 0 pwl(0 0.9 20n 0.9 20.5n 1.17)
+vstn  s_stn 0 pwl(0 0.9 20n 0.9 20.5n 0.63)
+xa_s  a_s_sp a_s_sn a_s_gp a_s_gn a_s_op a_s_on lo hi hi lo vcmsrc vdda 0 dut1
+xla_s a_s_op a_s_on a_s_sp a_s_sn hi lo vfar vdda 0 s_stp s_stn int2s
 
 * ----------------------------------------------------------------------
 * ota1, phase 1 (sampling)
@@ -252,7 +274,7 @@ save d_v_sp d_v_sn d_v_gp d_v_gn d_i_sp d_i_sn d_i_gp d_i_gn xd_v.xo.cmc xd_d.xo
 save v.xa_i.vip#branch v.xa_i.vin#branch v.xb_i.vip#branch v.xb_i.vin#branch
 save v.xc_i.vip#branch v.xc_i.vin#branch v.xd_i.vip#branch v.xd_i.vin#branch
 save xa_v.xo.o1p xa_v.xo.ngp @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
-save e_op e_on f_op f_on
+save e_op e_on f_op f_on a_s_op a_s_on
 save @m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds] @m.xe.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vds] @m.xe.xo.xmno2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vds] @m.xf.xo.xmpo1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -365,6 +387,16 @@ echo "pm2_deg = $&pm2_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "ugf1_mhz = $&ugf1_mhz"
 echo "gain_db = $&gain_db"
+
+* closed-loop settling of the phase-2 fixture to 0.1 % of the step
+tran 10p 60n 0 20p
+let sd = v(a_s_op) - v(a_s_on)
+meas tran sd_end find sd at=60n
+meas tran sd_start find sd at=20n
+let serr = abs(sd - sd_end) - 1e-3 * abs(sd_end - sd_start)
+meas tran sd_last when serr=0 fall=last
+let settle2_ns = (sd_last - 20.25n) * 1e9
+echo "settle2_ns = $&settle2_ns"
 
 * switched steady state, averaged over the last of 40 clock cycles
 tran 1n 3.077u 2.9u

@@ -321,7 +321,20 @@ with reltol 5e-3 88 s and with gear integration 145 s. The mod bench now
 runs with reltol 3e-3 and trtol 20 and no maximum step. The first-stage
 and settling benches keep the defaults.
 
-7.2 First-stage load
+7.2 Looser settings refused for the first stage
+-----------------------------------------------
+
+The same settings were tried on bench fs. At tt they gave image ratios of
+38.1 and 46.4 dB and supply rejections of 35.1 and 28.6 dB in samples 1
+and 4, and the premise check refused samples 2 and 3 (natural-mode ratios
+of 1.76 and 3.81 in the supply run). With the defaults, ss_cold sample 1
+read 47.7 and 47.7 dB with ratios of 0.82 and 1.35 (trial runs on the
+circuits of this section). The supply output is about 0.1 mV against a
+ring of about 200 mV, so an absolute error that scales with reltol spoils
+it. Bench fs keeps the defaults, and with them the CPU budget of the
+sign-off is not met (section 7.4).
+
+7.3 First-stage load
 --------------------
 
 The fs and ota_step benches loaded stage 1 with a whole sc2, whose
@@ -329,3 +342,100 @@ amplifier nodes sat on VCM. Only its sampling network reaches stage 1, so
 the benches now carry that network alone (the Cg plates with their
 switches, as drawn in sc2), which removes about 80 transistors from each
 run.
+
+8. Crossed corners
+==================
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges (`make crossed`, configuration
+signoff/crossed/crossed.toml, VDDD equal to VDDA). The run was made on the
+circuits of commit 79d2f01, before the amplifier changes of notes 5.12 and
+5.14, so its ota_loop and ota_step figures belong to the earlier ota1. The
+table below gives the key figures (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12 12
+
+   * - Bench
+     - ss 1.98 V -40 C
+     - ss 1.62 V 85 C
+     - ff 1.62 V 85 C
+     - ff 1.98 V -40 C
+     - ss 1.62 V -40 C, res and cap low
+     - ff 1.98 V 85 C, res and cap high
+     - sf 1.8 V 27 C
+     - fs 1.8 V 27 C
+   * - switch, highest on resistance
+     - 867 ohm
+     - 1522 ohm
+     - 925 ohm
+     - 486 ohm
+     - 2490 ohm
+     - 563 ohm
+     - 985 ohm
+     - 831 ohm
+   * - cmp, delay at 1 mV (no wrong decision)
+     - 0.94 ns
+     - 1.24 ns
+     - 0.87 ns
+     - 0.64 ns
+     - 1.44 ns
+     - 0.73 ns
+     - 0.82 ns
+     - 0.93 ns
+   * - clkgen, non-overlap
+     - 1.46 ns
+     - 2.33 ns
+     - 1.69 ns
+     - 1.14 ns
+     - 2.64 ns
+     - 1.20 ns
+     - 1.66 ns
+     - 1.49 ns
+   * - dacdrv, delay (no wrong level)
+     - 0.31 ns
+     - 0.39 ns
+     - 0.29 ns
+     - 0.24 ns
+     - 0.42 ns
+     - 0.24 ns
+     - 0.32 ns
+     - 0.28 ns
+   * - startup, ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ota_loop, pm / pm2 / cm_pm (deg)
+     - 87.9 / 95.8 / 63.4
+     - 98.3 / 99.9 / 54.1
+     - 88.1 / 96.1 / 64.8
+     - 81.0 / 87.6 / 70.1
+     - 96.8 / 93.8 / 56.9
+     - 87.2 / 94.9 / 70.5
+     - 89.3 / 97.4 / 68.2
+     - 87.6 / 95.6 / 56.3
+   * - ota_step, settling
+     - 30.1 ns
+     - 22.2 ns
+     - 28.9 ns
+     - 16.7 ns
+     - 37.6 ns
+     - 29.4 ns
+     - 17.1 ns
+     - 19.4 ns
+
+Two cases missed a row: ota_step at ss 1.98 V -40 C (30.1 ns) and at ss
+1.62 V -40 C with low res and cap (37.6 ns, a step that never settles
+inside phase 2). Both share the cold slow corner, where the level shift of
+note 5.12 started far from its refreshed value, and the locked ss_cold
+corner failed the same way on those circuits. The rows met everywhere else,
+with the smallest margins at ff 1.62 V 85 C (28.9 ns) and ff 1.98 V 85 C
+with high res and cap (29.4 ns), whose tails are single exponentials of
+3.7 to 3.8 ns. The clock non-overlap at ff 1.98 V -40 C is 1.14 ns against
+1 ns.

@@ -130,3 +130,73 @@ A second reading of the plan raised the case below.
        netlist.
      - Not covered yet: the layout is not drawn. The rule stands in the
        pending row first_stage_layout.
+
+3. Review of the first cut
+==========================
+
+The first cut on transistors was read netlist by netlist and its
+first-stage and modulator benches were rerun. The cases below came out of
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - At ss_cold the class-AB level shift of ota1 starts about 850 mV from
+       its refreshed value and recovers about 45 mV a cycle, so ota_settle
+       reads 37.7 ns and the first-stage records ring differently from run
+       to run.
+     - The refresh capacitor equals the level shift and is refreshed from
+       four-finger replicas through 2 um / 8 um switches, so an error
+       halves every cycle (design note 5.12). A precharge during reset was
+       tried and latched the amplifier. The fs stimuli start four cycles
+       after reset (design note 5.13), and fs refuses a record pair whose
+       natural-mode bin changes by more than its stimulus explains.
+     - Bench ota_step prints the level-shift error and the output nfet
+       current at the measured cycle. Bench fs prints the natural-mode
+       ratios and fails above 1.5. Unit tests in tests/test_spectrum.py and
+       tests/test_command_benches.py (a ring that changes with the input or
+       with the supply must fail).
+   * - F2
+     - high
+     - The phase-2 loop gain has a shelf just below 0 dB from 30 to
+       300 MHz, so the stage settles with 4.5 ns at ss_cold despite a
+       64 MHz crossover.
+     - The Miller capacitor is 0.75 pF (19 um square) with a 3 um nulling
+       resistor, chosen by ota_settle against the phase-1 and common-mode
+       margins at ff_hot (design note 5.14).
+     - Rows ota_settle, ota_pm and cmfb_pm at every corner (benches
+       ota_step and ota_loop).
+   * - F3
+     - medium
+     - The fixed plates of Cs1 and Cc1 hold about 242 and 240 units, so the
+       trim step is 0.386 % and 0.389 % and the range 6.0 %.
+     - Cs1 and Cc1 are exactly 250 of their own units at mid-code and Ci is
+       2.50 pF, from the kit's capacitance per side (design note 6.1).
+     - The plate sizes in rail1 and sc1. Not covered yet: the model's
+       coefficient run that prints every bit's step is not built.
+   * - F4
+     - high
+     - The whole-modulator bench takes 46 to 58 CPU-minutes a corner and
+       the sign-off 310 CPU-minutes, against 200 for CI and 30 for any one
+       simulation.
+     - Looser time-step control in the mod and fs benches, shown on a
+       whole run, a first-stage load of the second stage's sampling
+       network alone, and shorter first-stage records (design notes
+       section 7).
+     - cpu_minutes printed by every command bench, recorded in the README
+       from the run that made the figures.
+   * - S5
+     - medium
+     - A Cc trim bit built from the 1.07 um Cs unit would step 0.18, 0.35
+       or 0.53 %, never 0.4 %.
+     - Cc bits have their own 1.73 um unit (7.07 fF), and the I path's tied
+       array is drawn the same.
+     - The trimc cell. Not covered yet: the model's coefficient run.

@@ -19,9 +19,6 @@ CIRCUIT  = ("spice/stage1.spice", "benches/stage1.sp")
 # A linear stage gives at most 1; the margin covers the damped pole's leakage.
 NATURAL_LIMIT = 1.5
 
-# The time-step settings of the mod bench, in all three runs alike
-OPTIONS = "reltol=3e-3 trtol=20"
-
 # Stimulus of each run; every run starts from the same reset. The image tone
 # and the 4.55 MHz input tone share one run, since they fall on other bins.
 RUNS = {
@@ -44,7 +41,7 @@ def control():
     lines = [f".save {nodes}", ".control", "set wr_vecnames", "set wr_singlescale"]
     for name, stimulus in RUNS.items():
         lines += [f"alterparam {key}={value}" for key, value in stimulus.items()]
-        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e}", f"linearize {nodes}",
+        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n", f"linearize {nodes}",
                   f"wrdata fs_{name}.txt {nodes}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -76,7 +73,7 @@ def figures(folder):
 
 
 def main():
-    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control(), OPTIONS)
+    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control())
     report(figures(folder))
 
 
