@@ -317,9 +317,18 @@ The whole-modulator bench took 46 to 52 CPU minutes a corner. In a
 13-cycle profile at tt (trial runs on a loaded host) the default
 settings took 178 s, without the 1 ns maximum step 159 s, with reltol
 3e-3 125 s, with trtol 20 125 s, with both and no maximum step 83 s,
-with reltol 5e-3 88 s and with gear integration 145 s. The mod bench now
-runs with reltol 3e-3 and trtol 20 and no maximum step. The first-stage
-and settling benches keep the defaults.
+with reltol 5e-3 88 s and with gear integration 145 s. The mod bench was
+given reltol 3e-3, trtol 20 and no maximum step (commit 285d5d0). In the
+CI run of that commit it failed at tt and ff_hot: a decision read
+0.92 V and 0.80 V at its sampling instant, within the guard band of the
+logic threshold. Without a maximum step the stored points lie up to a
+quarter period apart, so the record is interpolated across an output
+edge. A run at 45 wall minutes had also used about 32 CPU minutes, so the
+saving of the profile did not carry over to the whole run. The bench is
+back at the defaults with its 1 ns maximum step, and its time-out is
+120 minutes, about twice the slowest run measured. The 30 CPU-minute
+limit for one simulation and the 200 CPU-minute budget are not met
+(section 7.4).
 
 7.2 Looser settings refused for the first stage
 -----------------------------------------------
@@ -342,6 +351,19 @@ amplifier nodes sat on VCM. Only its sampling network reaches stage 1, so
 the benches now carry that network alone (the Cg plates with their
 switches, as drawn in sc2), which removes about 80 transistors from each
 run.
+
+7.4 CPU budget not met
+----------------------
+
+In the CI run of commit 285d5d0 (sign-off run 2, 8 cores), the first-stage
+bench took 16.0 to 17.8 CPU minutes a sample at the default time steps,
+the DAC-step bench 8.2 to 8.5 a corner, and the modulator bench, still at
+the looser settings, about 32 after 45 minutes of wall time. With the
+modulator back at the defaults (46 to 52 CPU minutes a corner in run 1),
+the sign-off needs about 450 CPU minutes, against 200. Three attempts are
+recorded in notes 7.1 to 7.3. The first-stage bench is the largest part:
+15 samples of three 48-cycle runs with the clock generator and DAC driver
+on transistors. It stays open.
 
 8. Crossed corners
 ==================

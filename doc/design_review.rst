@@ -76,9 +76,11 @@ The table lists every finding with its severity and fix.
      - medium
      - A half-area MIM for the Q fixed part is under the 1.0 um width rule.
      - The Q fixed part is 233 units and one 1.5-unit plate.
-     - Drawn in sc1 as a 1.35 um square. Not covered yet: the layout (DRC
-       and LVS) and the trim range printed by the model's coefficient run
-       are not built.
+     - Drawn in sc1 as a 1.35 um square, and in layout/sc1.tcl, whose cell
+       was clean in Magic's and KLayout's DRC and matched in netgen LVS in
+       this session's runs (outside the sign-off). Not covered yet: the
+       sign-off's own DRC and LVS of the drawn stage, and the trim range
+       printed by the model's coefficient run.
    * - R8
      - medium
      - The two trim knobs act about 160 degrees apart, so a search one knob
@@ -93,7 +95,9 @@ The table lists every finding with its severity and fix.
        per corner and sample, a budget of 150 CPU-minutes.
      - Benches mod, fs and ota_step print their CPU minutes; the README
        records them. Not met: sign-off run 1 took about 310 CPU-minutes
-       (57 minutes on 8 cores), twice the budget.
+       (57 minutes on 8 cores), and the first-stage bench alone took 16 to
+       17 CPU-minutes a sample in the CI run of commit 285d5d0 (design
+       notes section 7).
    * - R10
      - medium
      - OTA noise reaches the input through a gain of 10, so thermal SNR is
@@ -128,7 +132,9 @@ A second reading of the plan raised the case below.
        ota_loop, ota_step and fs on the extracted netlist against the same
        limits, and the model takes its stage-1 coefficients only from that
        netlist.
-     - Not covered yet: the layout is not drawn. The rule stands in the
+     - Not covered yet: ota1 and sc1 are drawn (layout/, clean in DRC and
+       LVS outside the sign-off), but no analog configuration checks the
+       stage and no bench simulates its extraction. The rule stands in the
        pending row first_stage_layout.
 
 3. Review of the first cut
@@ -187,12 +193,13 @@ that reading.
      - The whole-modulator bench takes 46 to 58 CPU-minutes a corner and
        the sign-off 310 CPU-minutes, against 200 for CI and 30 for any one
        simulation.
-     - Looser time-step control in the mod and fs benches, shown on a
-       whole run, a first-stage load of the second stage's sampling
-       network alone, and shorter first-stage records (design notes
-       section 7).
-     - cpu_minutes printed by every command bench, recorded in the README
-       from the run that made the figures.
+     - A first-stage load of the second stage's sampling network alone and
+       shorter first-stage records. Looser time-step control was tried in
+       the mod and fs benches and withdrawn, because it moved the
+       first-stage figures and broke the modulator's decision readout
+       (design notes section 7).
+     - cpu_minutes printed by every command bench. Not met: the budget of
+       200 CPU-minutes and the 30 CPU-minute limit per simulation.
    * - S5
      - medium
      - A Cc trim bit built from the 1.07 um Cs unit would step 0.18, 0.35

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from hoaquad.benches.run import SimulationError, measures
+from hoaquad.benches import step
 from hoaquad.benches.step import settling_ns
 
 
@@ -97,3 +98,24 @@ def test_a_failed_measure_fails():
 def test_a_repeated_measure_fails():
     with pytest.raises(SimulationError):
         measures(LOG + LOG, ["swing_i1"])
+
+
+def test_output_stage_known_answer():
+    # shift 0.25 V against a refreshed 0.20 V, 430 uA in the output nfet at the instant
+    time = numpy.array([0.0, 1e-9, 2e-9])
+    data = {"time": time, "v(xs1.xotai.o1p)": numpy.full(3, 0.95), "v(xs1.xotai.ngp)": numpy.full(3, 0.70),
+            "v(xs1.xotai.vbpo)": numpy.full(3, 1.00), "v(xs1.xotai.vbno)": numpy.full(3, 0.80),
+            step.CURRENT: numpy.array([0.0, 430e-6, 860e-6])}
+    values = step.output_stage(data, 1e-9)
+    assert values["shift_error_mv"] == pytest.approx(50.0)
+    assert values["output_ua"] == pytest.approx(430.0)
+
+    # the refreshed value subtracts, so swapped replicas change the sign
+    data["v(xs1.xotai.vbpo)"], data["v(xs1.xotai.vbno)"] = data["v(xs1.xotai.vbno)"], data["v(xs1.xotai.vbpo)"]
+    assert step.output_stage(data, 1e-9)["shift_error_mv"] == pytest.approx(450.0)
+
+
+def test_output_stage_needs_every_node():
+    data = {"time": numpy.array([0.0, 1e-9]), "v(xs1.xotai.o1p)": numpy.zeros(2)}
+    with pytest.raises(KeyError):
+        step.output_stage(data, 0.5e-9)

@@ -12,10 +12,6 @@ from hoaquad.spectrum import bits_to_levels, complex_record, tone_dbfs
 
 SETTLING = 40
 
-# Looser time-step control halves the run; the settings were held against
-# the defaults on a whole run at tt (design notes, section 6).
-OPTIONS = "reltol=3e-3 trtol=20"
-
 REFERENCES = {"vsrefp": VREFP, "vsrefn": VREFN, "vsvcm": VCM}
 INTEGRATORS = {"i1": ("xdut.i1p", "xdut.i1n"), "q1": ("xdut.q1p", "xdut.q1n"),
                "i2": ("xdut.i2p", "xdut.i2n"), "q2": ("xdut.q2p", "xdut.q2n")}
@@ -32,7 +28,7 @@ def control():
     nodes = [f"v({node})" for pair in INTEGRATORS.values() for node in pair]
     supplies = ["i(vvdda)", "i(vvddd)"] + [f"i({name})" for name in REFERENCES]
     lines = [f".save v(douti) v(doutq) {' '.join(nodes)} {' '.join(supplies)}", ".control",
-             f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e}"]
+             f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n"]
     window = f"from={begin:.6e} to={end:.6e}"
 
     # largest differential output of each integrator
@@ -86,7 +82,7 @@ def main():
             raise ValueError("usage: python3 -m hoaquad.benches.mod --plot RUN_FOLDER PNG")
         plot(sys.argv[2], sys.argv[3])
         return
-    folder, settings, log = simulate("mod", "hoaquad modulator, test tone", ("spice/hoaquad_core.spice", "benches/mod.sp"), control(), OPTIONS)
+    folder, settings, log = simulate("mod", "hoaquad modulator, test tone", ("spice/hoaquad_core.spice", "benches/mod.sp"), control())
     report(figures(folder, log, float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"]))[0])
 
 

@@ -42,9 +42,9 @@ def conditions():
     return f".param start={START:.6e} period={PERIOD:.9e} vcm={VCM} vrefp={VREFP} vrefn={VREFN}"
 
 
-def deck(title, includes, body, options=""):
+def deck(title, includes, body):
     # KLU halves the run time of these transients; none of them runs .noise, which KLU breaks.
-    lines = [f"* {title}", conditions()] + [f'.include "{path}"' for path in includes] + [f".options klu {options}".rstrip(), body, ".end", ""]
+    lines = [f"* {title}", conditions()] + [f'.include "{path}"' for path in includes] + [".options klu", body, ".end", ""]
     return "\n".join(lines)
 
 
@@ -78,11 +78,11 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def simulate(name, title, circuit, control, options=""):
+def simulate(name, title, circuit, control):
     """Run a bench deck of the kit header, the cells, the circuit files and a control block, in the run folder."""
     settings = environment()
     folder = settings["SIGNOFF_DIR"]
-    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control, options)
+    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control)
     return folder, settings, ngspice(folder, f"{name}_run", text)
 
 
