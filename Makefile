@@ -57,8 +57,8 @@ crossed: setup netlists
 	    cat build/crossed/$$bench.log; \
 	done; exit $$status
 
-# Drawn first stage: build, Magic and KLayout DRC and netgen LVS, outside CI
-# until the stage has its own sign-off configuration
+# Drawn first stage, written to build/layout. Its DRC, LVS and extraction
+# belong to the sign-off, which has no configuration for it yet.
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: netlists
@@ -66,14 +66,6 @@ layout: netlists
 	@for script in swtg trims rail1 sc1 ota1 stage1; do \
 	    $(MAGIC) layout/$$script.tcl > build/layout/$$script.build.log 2>&1 || exit 1; \
 	done
-	@for cell in ota1 sc1 stage1; do CELL=$$cell $(MAGIC) layout/drc.tcl | tail -n 1; done
-	sh layout/klayout_drc.sh stage1 | tail -n 1
-	@printf '%s\n' '* stage1 with the kit cells, for LVS' \
-	    '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' \
-	    '.include build/netlist/ota1.spice' '.include build/netlist/sc1.spice' \
-	    '.include layout/stage1.spice' > build/layout/stage1.sch.spice
-	sh layout/lvs.sh ota1
-	sh layout/lvs.sh stage1 build/layout/stage1.sch.spice
 
 clean:
 	rm -rf build

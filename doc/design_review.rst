@@ -76,11 +76,10 @@ The table lists every finding with its severity and fix.
      - medium
      - A half-area MIM for the Q fixed part is under the 1.0 um width rule.
      - The Q fixed part is 233 units and one 1.5-unit plate.
-     - Drawn in sc1 as a 1.35 um square, and in layout/sc1.tcl, whose cell
-       was clean in Magic's and KLayout's DRC and matched in netgen LVS in
-       this session's runs (outside the sign-off). Not covered yet: the
-       sign-off's own DRC and LVS of the drawn stage, and the trim range
-       printed by the model's coefficient run.
+     - Drawn in sc1 as a 1.35 um square, also in layout/sc1.tcl. Not
+       covered yet: the sign-off's DRC and LVS of the drawn stage (no
+       configuration for it yet), and the trim range printed by the
+       model's coefficient run.
    * - R8
      - medium
      - The two trim knobs act about 160 degrees apart, so a search one knob
@@ -132,10 +131,9 @@ A second reading of the plan raised the case below.
        ota_loop, ota_step and fs on the extracted netlist against the same
        limits, and the model takes its stage-1 coefficients only from that
        netlist.
-     - Not covered yet: ota1 and sc1 are drawn (layout/, clean in DRC and
-       LVS outside the sign-off), but no analog configuration checks the
-       stage and no bench simulates its extraction. The rule stands in the
-       pending row first_stage_layout.
+     - Not covered yet: the stage is drawn (layout/), but no analog
+       configuration checks it and no bench simulates its extraction. The
+       rule stands in the pending row first_stage_layout.
 
 3. Review of the first cut
 ==========================

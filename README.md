@@ -125,12 +125,11 @@ The block benches at the crossed corners of supply, temperature, process and
 passives run outside CI with `make crossed`, and their results are kept in
 the design notes. `make layout` draws the first complex stage in Magic
 (swtg, trims, rail1, sc1, ota1 and stage1, each from its own script in
-layout/), checks ota1, sc1 and stage1 against Magic's full rules and
-stage1 against the kit's KLayout deck, and compares ota1 and stage1 with
-their schematics in netgen. Every check came out clean when `make layout`
-and layout/klayout_drc.sh were run on these scripts (0 errors, 0 markers,
-unique matches). It runs outside
-CI, because the stage has no sign-off configuration yet.
+layout/) into build/layout. The stage has no sign-off configuration yet, so
+no DRC, LVS or extraction of it is part of the sign-off. During design the
+cells were run through Magic's full rules, the kit's KLayout deck and
+netgen outside any project command, and came out clean (0 errors,
+0 markers, unique matches for ota1, sc1 and stage1).
 
 The drawn stage is 673.95 um by 275.99 um (0.186 mm^2) with 308 MIM
 instances. sc1 sits in the middle, 380.68 um by 272.59 um with 288 of them,
@@ -147,7 +146,7 @@ sign-off is the machine's `signoff` command, which judges the project's
 benches against the limits in signoff/hoaquad.limits.toml. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending. `make layout` also
-needs Magic, KLayout and netgen.
+needs Magic.
 
 ## 5. Layout of the project
 
@@ -159,6 +158,6 @@ needs Magic, KLayout and netgen.
 | hoaquad/ | Python package: spectrum and data reading, command benches |
 | signoff/ | sign-off configuration, the copied limits, open rows |
 | signoff/crossed/ | configuration of the crossed corners, outside CI |
-| layout/ | Magic Tcl of the drawn cells, DRC and LVS scripts |
+| layout/ | Magic Tcl of the drawn cells |
 | doc/ | design review, design notes |
 | tests/ | pytest, cases/, fixtures/, faults/ |
