@@ -51,7 +51,7 @@ signoff/pending with their reasons.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | | | | not measured in run 2 |
-| mod_swing | largest integrator output, differential | at most 0.6 V | | | | not measured in run 2 |
+| mod_swing | largest integrator output, differential | at most 0.6 V | | (0.949) | | open, see below |
 | power_tt | power from every supply and reference | at most 12 mW | | | | not measured in run 2 |
 | ota_pm | ota1 phase margin, lower phase | at least 60 deg | 80.1 | 86.4 | 69.6 | met |
 | ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | met |
@@ -67,8 +67,10 @@ The mod bench of run 2 ran with looser time-step settings (reltol 3e-3,
 trtol 20, no maximum step), which broke its decision readout at tt and
 ff_hot, so run 2 gives no modulator figure. The bench is back at the
 defaults in the present commit (design note 7.1), and no complete
-modulator run of the present circuits was made in the session that changed
-them. Sign-off run 1 (commit 62faff6, earlier amplifiers and capacitor
+modulator run of the present circuits had finished when this was written.
+At ss_cold, where the looser run did complete, it read -6.08 dBFS and a
+largest integrator output of 0.949 V, against 0.6 V, so mod_swing is held
+open in signoff/pending. Sign-off run 1 (commit 62faff6, earlier amplifiers and capacitor
 ratios) met every modulator row with -6.05, -6.03 and -6.21 dBFS, a largest
 swing of 0.519 V and 6.95 mW at tt. A first-stage sample that the bench's
 premise check refuses (its supply or input run rings at 4.875 MHz more than
