@@ -50,7 +50,7 @@ signoff/pending with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | | | | not measured in run 2 |
+| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | | (-6.08) | | not measured at the default time steps |
 | mod_swing | largest integrator output, differential | at most 0.6 V | | (0.949) | | open, see below |
 | power_tt | power from every supply and reference | at most 12 mW | | | | not measured in run 2 |
 | ota_pm | ota1 phase margin, lower phase | at least 60 deg | 80.1 | 86.4 | 69.6 | met |
@@ -65,7 +65,7 @@ signoff/pending with their reasons.
 
 The mod bench of run 2 ran with looser time-step settings (reltol 3e-3,
 trtol 20, no maximum step), which broke its decision readout at tt and
-ff_hot, so run 2 gives no modulator figure. The bench is back at the
+ff_hot, so run 2 gives no modulator figure there. The bench is back at the
 defaults in the present commit (design note 7.1), and no complete
 modulator run of the present circuits had finished when this was written.
 At ss_cold, where the looser run did complete, it read -6.08 dBFS and a
