@@ -9,7 +9,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all setup netlists test signoff check mod crossed layout clean
+.PHONY: all setup netlists test signoff check mod crossed layout layout_png clean
 
 all: netlists
 
@@ -30,10 +30,21 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xs
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; the open rows are printed after it.
-signoff: setup netlists
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    $(SIGNOFF) run $$config || status=1; \
+# Every configuration in signoff/, whole and side by side, because the drawn
+# stage's checks would otherwise wait for the modulator runs. Each log is
+# printed when all are done, then the open rows.
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
+signoff: setup netlists layout
+	@for name in $(CONFIGS); do \
+	    echo "signoff run signoff/$$name.toml, log in build/$$name.signoff.log"; \
+	    rm -f build/$$name.signoff.status; \
+	    ( $(SIGNOFF) run signoff/$$name.toml > build/$$name.signoff.log 2>&1; \
+	      echo $$? > build/$$name.signoff.status ) & \
+	done; wait; \
+	status=0; for name in $(CONFIGS); do \
+	    cat build/$$name.signoff.log; \
+	    test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -58,14 +69,21 @@ crossed: setup netlists
 	done; exit $$status
 
 # Drawn first stage, written to build/layout. Its DRC, LVS and extraction
-# belong to the sign-off, which has no configuration for it yet.
+# belong to the sign-off (signoff/stage1.toml).
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: netlists
 	@mkdir -p build/layout
-	@for script in swtg trims rail1 sc1 ota1 stage1; do \
+	@for script in swtg trims rail1 cap1 sc1 ota1 stage1; do \
 	    $(MAGIC) layout/$$script.tcl > build/layout/$$script.build.log 2>&1 || exit 1; \
 	done
+
+# Picture of the drawn stage for the documents, committed. It needs
+# KLayout's Python, which is $(PYTHON_EXE) on these machines.
+PYTHON_EXE ?= python3
+
+layout_png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/stage1.gds doc/stage1_layout.png
 
 clean:
 	rm -rf build

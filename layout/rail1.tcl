@@ -2,37 +2,11 @@
 # rail1.tcl   One first-stage integrator rail, both sides
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 cd $out
 drc off
 snap internal
-
-proc shape {layer x0 y0 x1 y1} {
-    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
-    label $name c $layer
-    port make
-}
-
-proc via2_at {x y} { shape via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
-proc via3_at {x y} { shape via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
-proc riser {x y0 y1} { shape metal3 [expr {$x - 0.17}] [expr {min($y0,$y1) - 0.19}] [expr {$x + 0.17}] [expr {max($y0,$y1) + 0.19}] }
-
-# metal2 pad with via2
-proc via2_pad {x y} {
-    shape metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2_at $x $y
-}
-
-# metal3 pad with via3
-proc via3_pad {x y} {
-    shape metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via3_at $x $y
-}
 
 # Flips keep the cell inside its drawn frame (FIXED_BBOX), not its
 # geometry, so that mirrored rows line up to the grid.
@@ -50,101 +24,16 @@ proc place {cell inst x y flip {height 0}} {
 }
 
 # ======================================================================
-# Plate half: eight fixed plates of one side and their bars
+# Plate bars
 # ======================================================================
 
+# The plates are in cap1, above and below the rail. Each bar leaves for
+# its cap1 bar on a metal3 jumper at the rail edge.
 # bar order from the switch side: t bs bc bd bf ci s
 set bar_y  {{0.4 2.0} {2.6 3.4} {4.0 4.8} {5.4 6.2} {6.8 7.6} {8.2 9.0} {9.6 11.2}}
 set bar_k  {t 0 bs 1 bc 2 bd 3 bf 4 ci 5 s 6}
-set slot_x 31.8
-set slot_y 30.4
-set half_w [expr {4 * $slot_x}]
-set half_h [expr {12.5 + 2 * $slot_y}]
-
-# row, column, name, size, top bar and bottom bar (row 1 faces the switches)
-set plates {
-    1 0 Cs   18.47 t bs
-    1 1 Ci0  24.85 s ci
-    1 2 Ci1  24.85 s ci
-    1 3 Cc   28.55 t bc
-    0 0 Cd0  26.52 t bf
-    0 1 Cdac 19.14 t bd
-    0 2 Cd1  26.52 t bf
-    0 3 Cd2  26.52 t bf
-}
-
-proc plate {inst u cx cy} {
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p wmin 1.0
-    dict set p lmin 1.0
-    dict set p w $u
-    dict set p l $u
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$p
-    tech unlock *
-    global plate_cells
-    lappend plate_cells [instance list celldef $inst]
-    select cell $inst
-    move to [expr {$cx - 0.2 - $u / 2}]um [expr {$cy - 0.2 - $u / 2}]um
-    select clear
-}
-
-proc plate_half {} {
-    global bar_y bar_k slot_x slot_y half_w half_h plates
-    foreach f [glob -nocomplain rail1c.mag rail1c.gds] { file delete $f }
-    load rail1c
-
-    # bars
-    foreach {net k} $bar_k {
-        lassign [lindex $bar_y $k] y0 y1
-        shape metal4 0 $y0 $half_w $y1
-        pin $net metal4 0 $y0 0.5 $y1
-    }
-
-    # plates, capacitor centred in its slot
-    foreach {row col name u top bot} $plates {
-        set cx [expr {($col + 0.5) * $slot_x}]
-        set cy [expr {12.5 + (1.5 - $row) * $slot_y}]
-        plate $name $u $cx $cy
-        set centre($row,$col) [list $cx $cy]
-
-        # bottom plate down in metal2 to its bar
-        set xf [expr {$cx + $u / 2 + 0.6}]
-        set yb [expr {[lindex $bar_y [dict get $bar_k $bot] 0] + 0.4}]
-        set yv [expr {$cy - $u / 2 + 0.6}]
-        via2_at $xf $yv
-        shape metal2 [expr {$xf - 0.2}] [expr {$yb - 0.2}] [expr {$xf + 0.2}] [expr {$yv + 0.2}]
-        via2_at $xf $yb
-        via3_pad $xf $yb
-    }
-
-    # Top plates in metal5 through metal4 tabs, because via4 may not sit
-    # on the capacitor contact itself. Row 0 is strapped in the gap
-    # between the rows and brought down over Cs and Cc.
-    set ys 43.4
-    foreach {row col} {0 0 0 1 0 2 0 3 1 0 1 1 1 2 1 3} {
-        lassign $centre($row,$col) cx cy
-        set u [lindex $plates [expr {($row == 1 ? 0 : 24) + $col * 6 + 3}]]
-        set yv [expr {$row == 0 ? $ys : 12.2}]
-        shape metal4 [expr {$cx - 0.6}] [expr {$yv - 0.6}] [expr {$cx + 0.6}] [expr {$cy - $u / 2 + 1.0}]
-        shape via4 [expr {$cx - 0.59}] [expr {$yv - 0.59}] [expr {$cx + 0.59}] [expr {$yv + 0.59}]
-    }
-    shape metal5 [expr {[lindex $centre(0,0) 0] - 0.8}] [expr {$ys - 0.8}] [expr {[lindex $centre(0,3) 0] + 0.8}] [expr {$ys + 0.8}]
-    foreach {col net ytop} [list 0 t $ys 3 t $ys 1 s 12.2 2 s 12.2] {
-        set cx [lindex $centre(1,$col) 0]
-        lassign [lindex $bar_y [dict get $bar_k $net]] b0 b1
-        shape metal5 [expr {$cx - 0.8}] $b0 [expr {$cx + 0.8}] [expr {$ytop + 0.8}]
-        set ym [expr {($b0 + $b1) / 2}]
-        shape via4 [expr {$cx - 0.59}] [expr {$ym - 0.59}] [expr {$cx + 0.59}] [expr {$ym + 0.59}]
-    }
-
-    select top cell
-    property FIXED_BBOX "0 0 [expr {round($half_w * 200)}] [expr {round($half_h * 200)}]"
-    global plate_cells
-    writeall force rail1c {*}[lsort -unique $plate_cells]
-}
-
-plate_half
+set half_h 12.0
+set jumpers {t 16.0 bs 17.5 bc 19.0 bd 20.5 bf 22.0 ci 23.5 s 25.0}
 
 # ======================================================================
 # Rail
@@ -204,7 +93,6 @@ proc row_end {row} {
     return [expr {$x + $trim_w}]
 }
 set width  [expr {max([row_end $row_n], [row_end $row_p])}]
-set x_half [expr {$width - $half_w - 1.0}]
 set x_trimc [expr {$width - $trim_w}]
 set y_prow [expr {$half_h + 0.6}]
 set y_bus0 [expr {$y_prow + $row_h + 0.46}]
@@ -236,26 +124,19 @@ proc row_y {side y} {
 }
 
 # ----------------------------------------------------------------------
-# Plate halves, the p side turned about the rail centre
+# Plate bars and their jumpers
 # ----------------------------------------------------------------------
-place rail1c cn $x_half $y_half 0
-box ${x_half}um 0um ${x_half}um 0um
-getcell rail1c
-identify cp
-lassign [box values] x0 y0 x1 y1
-clockwise 180
-set dx [expr {2 * $x_half + $half_w - ($x0 + $x1) / 200.0}]
-set dy [expr {$half_h - ($y0 + $y1) / 200.0}]
-move e ${dx}um
-move n ${dy}um
-select clear
-
+# The bars stop 1 um short of the axis, where the mirrored Q rail overlaps.
 foreach side {n p} {
-    foreach net {t bs bc bd bf ci s} {
+    foreach {net x} $jumpers {
         lassign [lindex $bar_y [dict get $bar_k $net]] y0 y1
         set yb [bar $side $net]
         set hw [expr {($y1 - $y0) / 2}]
-        shape metal4 0 [expr {$yb - $hw}] $x_half [expr {$yb + $hw}]
+        shape metal4 0 [expr {$yb - $hw}] [expr {$width - 1.0}] [expr {$yb + $hw}]
+
+        set edge [expr {$side eq "n" ? $height : 0}]
+        via3_pad $x $yb
+        shape metal3 [expr {$x - 0.17}] $yb [expr {$x + 0.17}] $edge
     }
 }
 

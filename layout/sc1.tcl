@@ -2,33 +2,12 @@
 # sc1.tcl   First-stage switched-capacitor network, I and Q rails
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 cd $out
 drc off
 snap internal
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-
-proc shape {layer x0 y0 x1 y1} {
-    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
-    label $name c $layer
-    port make
-}
-
-proc via2_at {x y} { shape via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
-proc riser {x y0 y1} { shape metal3 [expr {$x - 0.17}] [expr {min($y0,$y1) - 0.19}] [expr {$x + 0.17}] [expr {max($y0,$y1) + 0.19}] }
-proc via3_pad {x y} {
-    shape metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    shape via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc via2_pad {x y} {
-    shape metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2_at $x $y
-}
 
 # ----------------------------------------------------------------------
 # Rail port positions, read from the rail cell
@@ -66,45 +45,50 @@ move e [expr {($x0 - $x1) / 200.0}]um
 select clear
 
 # ----------------------------------------------------------------------
-# Extra units: I holds a 1.07 and a 1.73 um unit per side, Q a 1.35 and
-# a 2.16 um plate, above the n bars and below the p bars
+# Capacitor arrays: cap1 above the rails for the n plates, and turned
+# upside down below them for the p plates
 # ----------------------------------------------------------------------
-proc unit {inst u cx cy} {
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p wmin 1.0
-    dict set p lmin 1.0
-    dict set p w $u
-    dict set p l $u
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$p
-    tech unlock *
-    global unit_cells
-    lappend unit_cells [instance list celldef $inst]
-    select cell $inst
-    move to [expr {$cx - 0.2 - $u / 2}]um [expr {$cy - 0.2 - $u / 2}]um
-    select clear
+set fp [open cap1.mag]
+foreach line [split [read $fp] "\n"] {
+    if {[regexp {^rlabel metal4 \S+ (-?\d+) \S+ (-?\d+) \S+ (\S+)$} $line - y0 y1 name]} {
+        set cap_bar($name) [expr {($y0 + $y1) / 400.0}]
+    } elseif {[regexp {^string FIXED_BBOX -?\d+ 0 -?\d+ (\d+)} $line - h]} {
+        set cap_h [expr {$h / 200.0}]
+    }
+}
+close $fp
+
+# both arrays clear the cross-coupling tracks above and below the rails
+set y_capn [expr {$rail_h + 4.5}]
+set y_capp -7.2
+proc cap_y {side net} {
+    global cap_bar y_capn y_capp
+    expr {$side eq "n" ? $y_capn + $cap_bar($net) : $y_capp - $cap_bar($net)}
 }
 
-foreach {inst u xc side bot} {
-    XCs1in 1.07 14 n bs  XCc1in 1.73 24 n bc  XCs1ip 1.07 14 p bs  XCc1ip 1.73 24 p bc
-    XCs1qn 1.35 14 n bs  XCc1qn 2.16 24 n bc  XCs1qp 1.35 14 p bs  XCc1qp 2.16 24 p bc
-} {
-    set dir [expr {$side eq "n" ? -1 : 1}]
-    set yc [expr {$y(s$side) - $dir * 6.0}]
-    if {[string index $inst 4] eq "q"} { set xc [mirror_x $xc] }
-    unit $inst $u $xc $yc
+getcell cap1 child 0 0 parent 0 ${y_capn}um
+identify xcapn
+select clear
+getcell cap1 child 0 0 parent 0 0
+identify xcapp
+select cell xcapp
+lassign [box values] - y0 - y1
+upsidedown
+move n [expr {$y_capp - ($y0 + $y1) / 200.0}]um
+select clear
 
-    # top plate through a metal4 tab
-    set yv [expr {$yc + $dir * ($u / 2 + 1.65)}]
-    shape metal4 [expr {$xc - 0.3}] $yc [expr {$xc + 0.3}] [expr {$yv + $dir * 0.25}]
-    via3_pad $xc $yv
-    riser $xc $yv $y(t$side)
-    via3_pad $xc $y(t$side)
-
-    # bottom plate straight down in metal3
-    set xb [expr {$xc + $u / 2 + 1.0}]
-    shape metal3 [expr {$xb - 0.17}] $yc [expr {$xb + 0.17}] $y($bot$side)
-    via3_pad $xb $y($bot$side)
+# Rail bar jumpers, at the x of layout/rail1.tcl on the I rail and
+# mirrored on the Q rail
+set jumpers {t 16.0 bs 17.5 bc 19.0 bd 20.5 bf 22.0 ci 23.5 s 25.0}
+foreach {net x} $jumpers {
+    set cap_net [string map {ci o} $net]
+    foreach rail {i q} xj [list $x [mirror_x $x]] {
+        foreach side {n p} edge [list $rail_h 0] {
+            set yb [cap_y $side $rail$cap_net]
+            shape metal3 [expr {$xj - 0.17}] $edge [expr {$xj + 0.17}] $yb
+            via3_pad $xj $yb
+        }
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -166,11 +150,21 @@ foreach {x yb} [list $x_vss $ybot_e $x_vddd $ybot_f] {
     via3_pad $x $yb
 }
 
+# dummy plates and shields to vss
+foreach side {n p} {
+    set yb [cap_y $side vss]
+    shape metal4 [expr {$x_vss - 0.25}] [expr {$yb - 0.4}] 0.5 [expr {$yb + 0.4}]
+    via3_pad $x_vss $yb
+    riser $x_vss $ybot_e $yb
+}
+
 # ----------------------------------------------------------------------
 # Trim and reset inverters for the Q rail, one standard-cell row
 # ----------------------------------------------------------------------
+# The row sits below the bus lines, so that its input risers go up and its
+# supply risers down without overlapping.
 set xrow [expr {$xr + 8.0}]
-set yrow 96.0
+set yrow [expr {$y(inp) - 48.55}]
 set x $xrow
 proc stdcell {name inst x y} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -244,11 +238,11 @@ pin vddd metal4 -5.25 [expr {$ybot_f - 0.4}] -4.75 [expr {$ybot_f + 0.4}]
 
 select top cell
 set x0 -5.6
-set y0 [expr {$ybot_f - 0.4}]
+set y0 [expr {$y_capp - $cap_h}]
 set x1 [expr {max($xend, $xr + 5.6)}]
-set y1 [expr {$ytop_c + 0.4}]
+set y1 [expr {$y_capn + $cap_h}]
 property FIXED_BBOX "[expr {round($x0 * 200)}] [expr {round($y0 * 200)}] [expr {round($x1 * 200)}] [expr {round($y1 * 200)}]"
-writeall force sc1 {*}[lsort -unique $unit_cells]
+writeall force sc1
 gds write sc1.gds
 puts "sc1 [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
 quit -noprompt

@@ -2,6 +2,7 @@
 # stage1.tcl   First complex stage: sc1 between two ota1
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 cd $out
 drc off
@@ -12,11 +13,7 @@ set ports {ioutp ioutn qoutp qoutn inip inin inqp inqn vrefp vrefn vcm
            trima0 trima1 trima2 trima3 trima4 trimc0 trimc1 trimc2 trimc3 trimc4
            rst ibi ibq vdda vddd vss}
 
-proc shape {layer x0 y0 x1 y1} {
-    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
-    paint $layer
-}
-
+# ports numbered in the order of layout/stage1.spice
 proc pin {name layer x0 y0 x1 y1} {
     global ports
     shape $layer $x0 $y0 $x1 $y1
@@ -83,7 +80,7 @@ set d_edge [expr {$d_vss + 2.5}]
 
 # The amplifier centre height keeps its four signal wires, which cross
 # every column in metal3, clear of the via stacks on the bus lines.
-set y_ota  114.5
+set y_ota  [expr {[yc inip] - 30.05}]
 set y_bot  [expr {$sc_bottom - 1.8}]
 set y_top  [expr {$sc_top + 1.6}]
 

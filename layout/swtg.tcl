@@ -2,22 +2,12 @@
 # swtg.tcl   LVT transmission-gate switch units in deep n-well
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
 cd $out
 drc off
 snap internal
-
-proc shape {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
 
 proc place {type inst w l nf x y} {
     box 0 0 0 0

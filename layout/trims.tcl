@@ -2,21 +2,11 @@
 # trims.tcl   Five-bit MIM trim arrays with their switches
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 cd $out
 drc off
 snap internal
-
-proc shape {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
 
 proc unit {inst u x y} {
     box 0 0 0 0

@@ -64,11 +64,11 @@ T {n side: charge into sn moves outp} 0 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=Cin[1:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -730 0 0 {name=l_Cin10_0 lab=sn}
 C {lab_pin.sym} 0 -670 0 0 {name=l_Cin10_1 lab=outp}
-T {Ci 2.50 pF in two plates, so k1 = Cs1/Ci = 0.298} 50 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=Csn model=cap_mim_m3_1 W=18.47 L=18.47 MF=1 spiceprefix=X}
+T {Ci 2.50 pF in two plates, so k1 = Cs1/Ci = 0.298. Every fixed capacitor is split into equal plates of one array shared with the other rail.} 50 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -700 0 0 {name=Csn[3:0] model=cap_mim_m3_1 W=9.16 L=9.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -730 0 0 {name=l_Csn_0 lab=tn}
 C {lab_pin.sym} 300 -670 0 0 {name=l_Csn_1 lab=bsn}
-T {fixed Cs, 233 units of 2.98 fF (0.694 pF)} 350 -720 0 0 0.2 0.2 {}
+T {fixed Cs, 233 units of 2.98 fF (0.693 pF), in four plates of half the former 18.47 um side, which keeps the total exactly} 350 -720 0 0 0.2 0.2 {}
 C {trims.sym} 600 -650 0 0 {name=xtsn}
 C {lab_pin.sym} 600 -750 0 0 {name=l_xtsn_0 lab=tn}
 C {lab_pin.sym} 600 -550 0 0 {name=l_xtsn_1 lab=bsn}
@@ -84,18 +84,18 @@ C {lab_pin.sym} 680 -630 0 0 {name=l_xtsn_10 lab=trimab1}
 C {lab_pin.sym} 680 -610 0 0 {name=l_xtsn_11 lab=trimab2}
 C {lab_pin.sym} 680 -590 0 0 {name=l_xtsn_12 lab=trimab3}
 C {lab_pin.sym} 680 -570 0 0 {name=l_xtsn_13 lab=trimab4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=Cdacn model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -700 0 0 {name=Cdacn[1:0] model=cap_mim_m3_1 W=13.49 L=13.49 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -730 0 0 {name=l_Cdacn_0 lab=tn}
 C {lab_pin.sym} 900 -670 0 0 {name=l_Cdacn_1 lab=bdn}
-T {Cdac = Cs1 at mid-code (0.744 pF), apart from Cs so reference charge is data independent} 950 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=Cdn[2:0] model=cap_mim_m3_1 W=26.52 L=26.52 MF=1 spiceprefix=X}
+T {Cdac = Cs1 at mid-code (0.744 pF) in two plates, apart from Cs so reference charge is data independent} 950 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=Cdn[3:0] model=cap_mim_m3_1 W=22.95 L=22.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -730 0 0 {name=l_Cdn20_0 lab=tn}
 C {lab_pin.sym} 1200 -670 0 0 {name=l_Cdn20_1 lab=bfn}
-T {Cd 1.707 Ci (4.27 pF) in three plates} 1250 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -700 0 0 {name=Ccn model=cap_mim_m3_1 W=28.55 L=28.55 MF=1 spiceprefix=X}
+T {Cd 1.707 Ci (4.27 pF) in four plates, the nearest 10 nm side (+0.03 %); four keep them under the Ci plate height} 1250 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -700 0 0 {name=Ccn[3:0] model=cap_mim_m3_1 W=14.20 L=14.20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -730 0 0 {name=l_Ccn_0 lab=tn}
 C {lab_pin.sym} 1500 -670 0 0 {name=l_Ccn_1 lab=bcn}
-T {fixed Cc, 233 units of 7.07 fF (1.647 pF)} 1550 -720 0 0 0.2 0.2 {}
+T {fixed Cc, 233 units of 7.07 fF (1.647 pF), in four plates of half the former 28.55 um side, which keeps the total exactly} 1550 -720 0 0 0.2 0.2 {}
 C {trimc.sym} 1800 -650 0 0 {name=xtcn}
 C {lab_pin.sym} 1800 -750 0 0 {name=l_xtcn_0 lab=tn}
 C {lab_pin.sym} 1800 -550 0 0 {name=l_xtcn_1 lab=bcn}
@@ -179,7 +179,7 @@ T {p side: mirror of the n side} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cip[1:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l_Cip10_0 lab=sp}
 C {lab_pin.sym} 0 30 0 0 {name=l_Cip10_1 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Csp model=cap_mim_m3_1 W=18.47 L=18.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Csp[3:0] model=cap_mim_m3_1 W=9.16 L=9.16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l_Csp_0 lab=tp}
 C {lab_pin.sym} 300 30 0 0 {name=l_Csp_1 lab=bsp}
 C {trims.sym} 600 50 0 0 {name=xtsp}
@@ -197,13 +197,13 @@ C {lab_pin.sym} 680 70 0 0 {name=l_xtsp_10 lab=trimab1}
 C {lab_pin.sym} 680 90 0 0 {name=l_xtsp_11 lab=trimab2}
 C {lab_pin.sym} 680 110 0 0 {name=l_xtsp_12 lab=trimab3}
 C {lab_pin.sym} 680 130 0 0 {name=l_xtsp_13 lab=trimab4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cdacp model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cdacp[1:0] model=cap_mim_m3_1 W=13.49 L=13.49 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l_Cdacp_0 lab=tp}
 C {lab_pin.sym} 900 30 0 0 {name=l_Cdacp_1 lab=bdp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cdp[2:0] model=cap_mim_m3_1 W=26.52 L=26.52 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cdp[3:0] model=cap_mim_m3_1 W=22.95 L=22.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l_Cdp20_0 lab=tp}
 C {lab_pin.sym} 1200 30 0 0 {name=l_Cdp20_1 lab=bfp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccp model=cap_mim_m3_1 W=28.55 L=28.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccp[3:0] model=cap_mim_m3_1 W=14.20 L=14.20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l_Ccp_0 lab=tp}
 C {lab_pin.sym} 1500 30 0 0 {name=l_Ccp_1 lab=bcp}
 C {trimc.sym} 1800 50 0 0 {name=xtcp}

@@ -226,3 +226,33 @@ C {lab_pin.sym} 1540 -400 0 0 {name=l_xic4_1 lab=trimcb4}
 C {sky130_stdcells/inv_2.sym} 1700 -800 0 0 {name=xirst VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1660 -800 0 0 {name=l_xirst_0 lab=rst}
 C {lab_pin.sym} 1740 -800 0 0 {name=l_xirst_1 lab=rstb}
+
+T {dummy ring of both arrays, both plates on vss so that the ring loads neither vcm nor a signal node} 1200 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=Cring_ci[7:0] model=cap_mim_m3_1 W=24.85 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l_Cring_ci_0 lab=vss}
+C {lab_pin.sym} 1200 330 0 0 {name=l_Cring_ci_1 lab=vss}
+T {above and below the Ci plates} 1250 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 300 0 0 {name=Cring_cs[15:0] model=cap_mim_m3_1 W=9.16 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1450 270 0 0 {name=l_Cring_cs_0 lab=vss}
+C {lab_pin.sym} 1450 330 0 0 {name=l_Cring_cs_1 lab=vss}
+T {above and below the Cs plates} 1500 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=Cring_cdac[7:0] model=cap_mim_m3_1 W=13.49 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 270 0 0 {name=l_Cring_cdac_0 lab=vss}
+C {lab_pin.sym} 1700 330 0 0 {name=l_Cring_cdac_1 lab=vss}
+T {above and below the Cdac plates} 1750 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 300 0 0 {name=Cring_cd[15:0] model=cap_mim_m3_1 W=22.95 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1950 270 0 0 {name=l_Cring_cd_0 lab=vss}
+C {lab_pin.sym} 1950 330 0 0 {name=l_Cring_cd_1 lab=vss}
+T {above and below the Cd plates} 2000 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=Cring_cc[15:0] model=cap_mim_m3_1 W=14.2 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 270 0 0 {name=l_Cring_cc_0 lab=vss}
+C {lab_pin.sym} 2200 330 0 0 {name=l_Cring_cc_1 lab=vss}
+T {above and below the Cc plates} 2250 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 300 0 0 {name=Cring_end[7:0] model=cap_mim_m3_1 W=4 L=24.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2450 270 0 0 {name=l_Cring_end_0 lab=vss}
+C {lab_pin.sym} 2450 330 0 0 {name=l_Cring_end_1 lab=vss}
+T {ends of the plate rows} 2500 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=Cring_corner[7:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 0 {name=l_Cring_corner_0 lab=vss}
+C {lab_pin.sym} 2700 330 0 0 {name=l_Cring_corner_1 lab=vss}
+T {corners} 2750 280 0 0 0.2 0.2 {}

@@ -19,6 +19,11 @@ CIRCUIT  = ("spice/stage1.spice", "benches/stage1.sp")
 # A linear stage gives at most 1; the margin covers the damped pole's leakage.
 NATURAL_LIMIT = 1.5
 
+# The supply output is about 0.1 mV beside a ring of about 200 mV, and at the
+# default reltol the ring alone differs by 2 to 5 mV between runs. All three
+# runs of a sample therefore use the same tighter tolerance.
+RELTOL = 3e-4
+
 # Stimulus of each run; every run starts from the same reset. The image tone
 # and the 4.55 MHz input tone share one run, since they fall on other bins.
 RUNS = {
@@ -38,10 +43,10 @@ def control():
     begin = first_sample() - PERIOD / 4
     end = first_sample() + (RECORD - 1) * PERIOD + PERIOD / 8
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
-    lines = [f".save {nodes}", ".control", "set wr_vecnames", "set wr_singlescale"]
+    lines = [f".save {nodes}", f".options reltol={RELTOL}", ".control", "set wr_vecnames", "set wr_singlescale"]
     for name, stimulus in RUNS.items():
         lines += [f"alterparam {key}={value}" for key, value in stimulus.items()]
-        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n", f"linearize {nodes}",
+        lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e}", f"linearize {nodes}",
                   f"wrdata fs_{name}.txt {nodes}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
