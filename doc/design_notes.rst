@@ -290,6 +290,69 @@ and ota_settle 17.4, 27.1 and 13.4 ns (benches ota_loop and ota_step,
 schematic). The margins to cmfb_pm and ota_settle are small, 1.7 degrees
 and 2.9 ns.
 
+5.15 First-stage premise refused by numerical error
+---------------------------------------------------
+
+After notes 5.12 and 5.13, the fs premise check still refused six of 15
+samples in sign-off run 2, always in the supply run (ratios 1.6 to 4.5).
+The held decisions feed the stage a constant DAC charge, so each record
+rings at 4.875 MHz with about 110 to 230 mV, and the supply output to be
+resolved beside it is 0.1 to 1 mV. Three remedies were simulated at tt on
+sample 5, whose supply run read 2.34 at the defaults (trial runs).
+
+1. Both references at VCM. The ring fell to 11.8 mV, but the 4.55 MHz
+   supply output fell from 0.6 to 1.0 mV to 0.02 mV with it, so the DAC's
+   reference path carries most of the supply coupling while the decisions
+   are held. A bench without that path would flatter fs_psrr, so it was
+   not kept.
+2. A decision pattern that cancels the ring. A one-cycle flip of each
+   decision at cycle 5 moved the ring by 296 mV, the Q response 90 degrees
+   from the I response as the complex pole requires. A pattern over cycles
+   3 to 7 that these responses predicted to leave 4.3 mV left 103 mV,
+   because the cycles just after reset are not linear. Not kept.
+3. A tighter tolerance. With reltol 3e-4 the supply run read 1.02 (1 ns
+   maximum step) and 1.00 (no maximum step), and with reltol 1e-4 it read
+   1.05, so the refusals came from the integration error of the ring,
+   which differed by 2 to 5 mV between the settings. fs_psrr read
+   58.6 dB at the defaults and 55.3, 54.4 and 55.6 dB at the tighter
+   settings, so the default runs also carried 3 to 4 dB of numerical
+   error.
+
+Bench fs now runs all three runs of a sample at reltol 3e-4 without a
+maximum step, which takes about 6.1 CPU minutes a run against 3.8 at the
+defaults (same loaded host). It did not remove every refusal. In run F of
+2026-12-20 (commit 4512812, all 15 samples) the premise check still
+refused tt sample 4 (1.64) and ss_cold samples 1, 3 and 5 (2.91, 1.59 and
+1.90), each in its supply run, and a sample took 17.7 to 22.7 CPU minutes.
+
+5.16 Image ratio at ss_cold and ff_hot
+--------------------------------------
+
+In run F the image ratio reads 37.2 and 37.3 dB in the two ss_cold
+samples that passed the premise check and 40.5 to 40.7 dB in all five
+ff_hot samples, against 68.2 to 75.8 dB at tt. The figure hardly changes
+from sample to sample, so the shortfall is systematic and not mismatch.
+Sign-off run 2 (defaults, the capacitor plates before the common-centroid
+array) read 44.1 and 47.7 dB at ss_cold and 45.7 to 46.0 dB at ff_hot.
+The cause is the bench's reading, not the stage. The stimulus also
+excites the stage's own pole, and in the difference of the input and off
+runs that ring carries 56 mV at ss_cold. The cap corners move the pole by
+-0.032 bin at ss_cold and +0.028 bin at ff_hot (-0.002 bin at tt), because
+the capacitor types are split into plates of different sizes and so gain
+different shares of edge capacitance. Off its bin, the ring leaks through
+the rectangular window into the image bin with about 0.2 to 0.3 mV, as
+large as the image itself. The image is now read through a Hann window,
+summed over each tone's main lobe, which keeps the ring out and still
+separates the 4.55 MHz tone four bins away (hoaquad/spectrum.py, with a
+known-answer test of a ring at bin 14.97). Read that way from the stored
+records of run F, the samples that passed the premise check give 63.1 to
+65.5 dB at tt, 56.5 and 60.9 dB at ss_cold and 63.0 to 64.3 dB at ff_hot.
+The same ss_cold sample read 56.5 dB at reltol 3e-4 and 65.2 dB at the
+defaults, so an image near 60 dB is still within the numerical error.
+fs_image stays open only for the samples that the premise check refuses.
+The pole shift itself is a matter for the model, and plates with equal
+perimeter-to-area ratios would remove it.
+
 6. Capacitor ratios
 ===================
 
@@ -365,15 +428,40 @@ recorded in notes 7.1 to 7.3. The first-stage bench is the largest part:
 15 samples of three 48-cycle runs with the clock generator and DAC driver
 on transistors. It stays open.
 
+In the runs of 2026-12-20 on a loaded host the modulator bench took 73.4,
+85.6 and 77.3 CPU minutes at tt, ss_cold and ff_hot at the defaults, a
+first-stage sample 17.7 to 22.7 at reltol 3e-4 (note 5.15) and ota_step on
+the extracted stage 13.7 to 16.3 a corner, so the sign-off now needs about
+650 CPU minutes.
+
+7.5 Where the time goes
+-----------------------
+
+A 13-cycle run of the first-stage deck at tt (sample 1, loaded host,
+trial run with ngspice's accounting) took 2618 accepted and 599 rejected
+time points, about 250 a clock cycle, and 14877 Newton iterations, 5.7 a
+point. Device evaluation took 81 of its 100 seconds. Without the 1 ns
+maximum step it took 1981 points, at reltol 2e-3 1982, with gear
+integration 4088 and with gear and no maximum step 3488. The deck holds
+715 transistors: stage 1 with 392 (of which the static switches of the four
+trim arrays are 160), the clock generator with 188, the DAC driver with 92,
+the next-stage load with 20 and the bias cell with 15. The modulator holds
+1007, adding stage 2 (230), the two comparators (78) and the output
+buffers (12). The time is therefore spread over every block, and no single
+circuit change would halve it. With the modulator at the defaults (73.4
+CPU minutes at tt on the loaded host of this section) and fs at reltol
+3e-4 (note 5.15), the sign-off stays far above its budget.
+
 8. Crossed corners
 ==================
 
 Each block's shortest bench was run once, outside CI, at the crossings of
 the specification's ranges (`make crossed`, configuration
-signoff/crossed/crossed.toml, VDDD equal to VDDA). The run was made on the
-circuits of commit 79d2f01, before the amplifier changes of notes 5.12 and
-5.14, so its ota_loop and ota_step figures belong to the earlier ota1. The
-table below gives the key figures (schematic).
+signoff/crossed/crossed.toml, VDDD equal to VDDA). The table below is the
+run of 2026-12-20 on the circuits of commit 1b22f35, which carry the
+amplifier of notes 5.12 and 5.14 (schematic). The capacitor array of
+commit 4512812 changes no capacitor value, and no block bench uses it
+except ota_step.
 
 .. list-table::
    :header-rows: 1
@@ -434,30 +522,70 @@ table below gives the key figures (schematic).
      - 1.000
      - 1.000
    * - ota_loop, pm / pm2 / cm_pm (deg)
-     - 87.9 / 95.8 / 63.4
-     - 98.3 / 99.9 / 54.1
-     - 88.1 / 96.1 / 64.8
-     - 81.0 / 87.6 / 70.1
-     - 96.8 / 93.8 / 56.9
-     - 87.2 / 94.9 / 70.5
-     - 89.3 / 97.4 / 68.2
-     - 87.6 / 95.6 / 56.3
+     - 79.0 / 93.9 / 52.3
+     - 82.1 / 98.7 / 43.2
+     - 81.0 / 95.4 / 54.7
+     - 70.1 / 87.1 / 60.3
+     - 71.8 / 92.4 / 47.5
+     - 77.1 / 94.1 / 60.8
+     - 81.6 / 95.9 / 58.0
+     - 79.0 / 94.7 / 45.2
    * - ota_step, settling
-     - 30.1 ns
-     - 22.2 ns
-     - 28.9 ns
-     - 16.7 ns
-     - 37.6 ns
-     - 29.4 ns
-     - 17.1 ns
-     - 19.4 ns
+     - 16.5 ns
+     - 20.6 ns
+     - 19.2 ns
+     - 16.2 ns
+     - 20.0 ns
+     - 21.0 ns
+     - 18.0 ns
+     - 17.2 ns
 
-Two cases missed a row: ota_step at ss 1.98 V -40 C (30.1 ns) and at ss
-1.62 V -40 C with low res and cap (37.6 ns, a step that never settles
-inside phase 2). Both share the cold slow corner, where the level shift of
-note 5.12 started far from its refreshed value, and the locked ss_cold
-corner failed the same way on those circuits. The rows met everywhere else,
-with the smallest margins at ff 1.62 V 85 C (28.9 ns) and ff 1.98 V 85 C
-with high res and cap (29.4 ns), whose tails are single exponentials of
-3.7 to 3.8 ns. The clock non-overlap at ff 1.98 V -40 C is 1.14 ns against
-1 ns.
+One case missed a row. At ss 1.62 V 85 C the common-mode loop of ota1 in
+its sampling phase keeps 43.2 degrees against the 45 degrees of cmfb_pm,
+and at fs 1.8 V 27 C the same loop keeps 45.2 degrees. That loop is
+compensated by the Miller capacitor, which note 5.14 cut to 0.75 pF, and
+the locked corners keep 46.7 degrees or more. It is listed in
+signoff/pending, not mended, because ota1 is now drawn and the fixes tried
+in note 5.14 lost phase elsewhere.
+
+The two cases that failed on the earlier amplifier (ota_step at ss 1.98 V
+-40 C, 30.1 ns, and at ss 1.62 V -40 C with low res and cap, 37.6 ns, run
+of commit 79d2f01) now settle in 16.5 and 20.0 ns. Every other case met its rows. Besides
+the common-mode loop at fs 1.8 V 27 C, the smallest margin is the clock
+non-overlap at ff 1.98 V -40 C (1.14 ns against 1 ns). Each ota_step case
+took 5.0 to 5.8 CPU minutes.
+
+9. Drawn first stage
+====================
+
+9.1 Output current of the extracted stage
+-----------------------------------------
+
+Bench ota_step reads the output nfet current of ota1 at the measured
+cycle. In the extraction the amplifier is flat and that nfet comes as 20
+fingers, so the bench now finds the level-shift nets and the fingers in
+the netlist it is given. Magic draws about half of the fingers with source
+and drain exchanged, and a first version that took the drain terminal's
+sign read 0 uA. ngspice gives each finger's current in its conducting
+direction, so the fingers are now summed as they are. tests/test_step_names.py
+holds the name handling to a known answer and to six garbled netlists.
+
+9.2 Settling margin of the extracted stage
+------------------------------------------
+
+The common-centroid array feeds the rails through 17 full-width bars, which
+raised the extracted wiring on each summing node from about 219 to 323 fF
+(I and Q within 1.2 fF of each other). ota_step on the extraction reads
+18.02, 29.94 and 13.64 ns at tt, ss_cold and ff_hot (run E), so
+stage1_settle holds at ss_cold by 0.06 ns. Shorter summing-node bars are
+the first remedy if the amplifier changes.
+
+9.3 Layout fault in every trim array
+------------------------------------
+
+The planted layout fault moves one unit of the Cs trim array onto the
+next bit's line in layout/trims.tcl. The trims cell is drawn once and
+placed in both sides of both rails, so the slip reaches the I arrays as
+well as the Q arrays, as the same slip in a shared cell would on a chip.
+LVS of the drawn stage fails on it.
+

@@ -131,9 +131,11 @@ A second reading of the plan raised the case below.
        ota_loop, ota_step and fs on the extracted netlist against the same
        limits, and the model takes its stage-1 coefficients only from that
        netlist.
-     - Not covered yet: the stage is drawn (layout/), but no analog
-       configuration checks it and no bench simulates its extraction. The
-       rule stands in the pending row first_stage_layout.
+     - Partly. signoff/stage1.toml checks the drawn stage (DRC, LVS,
+       C-only extraction) and runs ota_step on its extraction (row
+       stage1_settle, 29.94 ns at ss_cold against 30). ota_loop and fs
+       still run on the schematic, and the model is not built. The rest
+       stands in the pending row first_stage_extraction.
 
 3. Review of the first cut
 ==========================
@@ -162,7 +164,9 @@ that reading.
        halves every cycle (design note 5.12). A precharge during reset was
        tried and latched the amplifier. The fs stimuli start four cycles
        after reset (design note 5.13), and fs refuses a record pair whose
-       natural-mode bin changes by more than its stimulus explains.
+       natural-mode bin changes by more than its stimulus explains. The
+       refusals that remained came from the integration error of the
+       ring, so fs runs at reltol 3e-4 (design note 5.15).
      - Bench ota_step prints the level-shift error and the output nfet
        current at the measured cycle. Bench fs prints the natural-mode
        ratios and fails above 1.5. Unit tests in tests/test_spectrum.py and
@@ -195,7 +199,9 @@ that reading.
        shorter first-stage records. Looser time-step control was tried in
        the mod and fs benches and withdrawn, because it moved the
        first-stage figures and broke the modulator's decision readout
-       (design notes section 7).
+       (design notes section 7). A profile spreads the time over every
+       block (design note 7.5), and fs now needs a tighter tolerance
+       (design note 5.15), so no fix is in place.
      - cpu_minutes printed by every command bench. Not met: the budget of
        200 CPU-minutes and the 30 CPU-minute limit per simulation.
    * - S5

@@ -138,10 +138,36 @@ def sequences(x, bin):
     return complex(spectrum[signed]), complex(spectrum[-signed])
 
 
-def image_db(on, off, bin):
-    """Ratio of bin to its mirror in on - off, in dB (positive for a clean rail)."""
-    wanted, image = sequences(difference(on, off), bin)
-    return _decibels(abs(wanted), abs(image), "image ratio")
+def windowed_sequences(x, bin, window):
+    """Magnitudes at bin and at -bin through window, each summed over its main lobe.
+
+    The scale is the window's, so only ratios of the two are meaningful.
+    """
+    x = _record(x)
+    if window not in LEAKAGE_BINS:
+        raise ValueError(f"window {window!r} is not one of {sorted(LEAKAGE_BINS)}")
+    signed = _signed_bin(bin, x.size)
+    spread = LEAKAGE_BINS[window]
+    if abs(signed) <= spread or x.size / 2 - abs(signed) <= spread:
+        raise ValueError(f"bin {bin} and its mirror overlap through the {window} window")
+    spectrum = np.fft.fft(x * signal.get_window(window, x.size, fftbins=True))
+    lobe = np.arange(-spread, spread + 1)
+    wanted = np.sqrt(np.sum(np.abs(spectrum[(signed + lobe) % x.size]) ** 2))
+    image = np.sqrt(np.sum(np.abs(spectrum[(-signed + lobe) % x.size]) ** 2))
+    return float(wanted), float(image)
+
+
+def image_db(on, off, bin, window="boxcar"):
+    """Ratio of bin to its mirror in on - off, in dB (positive for a clean rail).
+
+    A window other than boxcar keeps a ring that sits off its bin out of the
+    mirror bin.
+    """
+    if window == "boxcar":
+        wanted, image = map(abs, sequences(difference(on, off), bin))
+    else:
+        wanted, image = windowed_sequences(difference(on, off), bin, window)
+    return _decibels(wanted, image, "image ratio")
 
 
 def rejection_db(wanted_on, wanted_off, unwanted_on, unwanted_off, bin):

@@ -110,6 +110,36 @@ def test_difference_removes_a_ringing_stage():
     assert abs(image_db(on, np.zeros(RECORD), SIGNAL_BIN) - 45.0) > 3.0
 
 
+def test_hann_image_ignores_a_detuned_ring():
+    # First-stage record: 19 mV at bin 10, its image 40 dB down, 56 mV of
+    # ring at bin 14.97 and 37 mV at bin 14, as bench fs sees at ss_cold
+    k = np.arange(40)
+    wanted = 0.019 * np.exp(2j * np.pi * 10 * k / 40)
+    image = 0.019e-2 * np.exp(-2j * np.pi * 10 * k / 40 + 0.7j)
+    ring = 0.056 * np.exp(2j * np.pi * 14.97 * k / 40 + 0.4j)
+    other = 0.037 * np.exp(2j * np.pi * 14 * k / 40)
+    on = wanted + image + ring + other
+    off = np.zeros(40)
+
+    assert image_db(on, off, 10, window="hann") == pytest.approx(40.0, abs=0.1)
+    assert abs(image_db(on, off, 10) - 40.0) > 1.0
+
+    # Twice the image reads 6 dB less, and I and Q swapped read negative
+    assert image_db(wanted + 2 * image + ring + other, off, 10, window="hann") == pytest.approx(34.0, abs=0.1)
+    swapped = complex_record(on.imag, on.real)
+    assert image_db(swapped, off, 10, window="hann") < -30.0
+
+
+def test_windowed_image_refuses_overlap_and_unknown_windows():
+    x = np.exp(2j * np.pi * 10 * np.arange(40) / 40)
+    with pytest.raises(ValueError):
+        image_db(x, np.zeros(40), 1, window="hann")
+    with pytest.raises(ValueError):
+        image_db(x, np.zeros(40), 10, window="kaiser")
+    with pytest.raises(ValueError):
+        image_db(x, np.zeros(39), 10, window="hann")
+
+
 def test_rejection_in_both_orders():
     # Outputs 0.1 and 0.001 (both sequences combined) give +40 dB, and -40 dB swapped
     zero = np.zeros(RECORD)

@@ -24,6 +24,12 @@ NATURAL_LIMIT = 1.5
 # runs of a sample therefore use the same tighter tolerance.
 RELTOL = 3e-4
 
+# The stimulus also excites the stage's own pole, which the cap corners move
+# by about 0.03 bin. Through a rectangular window that ring leaks into the
+# image bin, so the image is read through a Hann window, whose lobes keep
+# clear of the 4.55 MHz tone four bins away.
+IMAGE_WINDOW = "hann"
+
 # Stimulus of each run; every run starts from the same reset. The image tone
 # and the 4.55 MHz input tone share one run, since they fall on other bins.
 RUNS = {
@@ -71,7 +77,7 @@ def figures(folder):
                              f"explains (at most {NATURAL_LIMIT}), so the stage is not linear from its start")
 
     return {
-        "image_db": image_db(runs["input"], runs["off"], IMAGE_BIN),
+        "image_db": image_db(runs["input"], runs["off"], IMAGE_BIN, window=IMAGE_WINDOW),
         "psrr_db": rejection_db(runs["input"], runs["off"], runs["supply"], runs["off"], RIPPLE_BIN),
         **{f"natural_{name}": ratio for name, ratio in ratios.items()},
     }

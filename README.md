@@ -39,72 +39,79 @@ held to, the corner, whether it comes from the schematic, the model or an
 extracted layout, and the run that made it. Figures not met stay in
 signoff/pending.
 
-The figures come from sign-off run 2 of 2026-12-20 (`bash .ci/run` on a
-fresh clone of commit 285d5d0, signoff 1.6c, verdict SIGNOFF FAIL because
-of the modulator bench below). Later commits leave every circuit and every
-other bench unchanged. Every figure is from the schematic
-(leaf netlists from xschem, junction areas on every transistor, estimated
-wire loads on the long nets of the upper levels). No figure comes from the
-model or from an extracted layout yet. Rows marked open are listed in
+The figures come from three kinds of run, each named in the table. Run 2
+is sign-off run 2 of 2026-12-20 (`bash .ci/run` on a fresh clone of commit
+285d5d0, signoff 1.6c). Runs M, F and E are `signoff sim` runs of 2026-12-20
+on this project's host with every corner in one call: M is bench mod on
+commit 1b22f35 at the default time steps, F is bench fs with its five
+samples a corner on commit 4512812 (reltol 3e-4, design note 5.15), and E
+is bench ota_step of signoff/stage1.toml on the extraction of commit
+4512812 (tt in a call of its own). Commit 4512812 differs from 1b22f35 in its circuits only by the
+split of the first stage's fixed capacitors into plates and the dummy
+plates (the same capacitance on every net within 0.03 %), and later
+commits change no circuit. Every figure except the
+stage1_settle row is from the schematic (leaf netlists from xschem,
+junction areas on every transistor, estimated wire loads on the long nets
+of the upper levels). stage1_settle is from the extracted layout (C-only).
+No figure comes from the model yet. Rows marked open are listed in
 signoff/pending with their reasons.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | | (-6.08) | | not measured at the default time steps |
-| mod_swing | largest integrator output, differential | at most 0.6 V | | (0.949) | | open, see below |
-| power_tt | power from every supply and reference | at most 12 mW | | | | not measured in run 2 |
-| ota_pm | ota1 phase margin, lower phase | at least 60 deg | 80.1 | 86.4 | 69.6 | met |
-| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | met |
-| cmfb_pm | common-mode loops, lowest | at least 45 deg | 53.2 | 60.7 | 46.7 | met |
-| ota_settle | full DAC step to 0.1 % | at most 30 ns | 17.4 | 27.1 | 13.4 | met |
-| bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
-| fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 67.3 to 73.6 (4 of 5) | 44.1, 47.7 (2 of 5) | 45.7 to 46.0 (3 of 5) | open |
-| fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.3 to 62.4 (4 of 5) | 47.7, 50.3 (2 of 5) | 53.3 to 59.7 (3 of 5) | open |
-| model_irr, model_sndr, model_agree | model rows | see limits | | | | open, not built |
-| logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | open, not built |
-
-The mod bench of run 2 ran with looser time-step settings (reltol 3e-3,
-trtol 20, no maximum step), which broke its decision readout at tt and
-ff_hot, so run 2 gives no modulator figure there. The bench is back at the
-defaults in the present commit (design note 7.1), and no complete
-modulator run of the present circuits had finished when this was written.
-At ss_cold, where the looser run did complete, it read -6.08 dBFS and a
-largest integrator output of 0.949 V, against 0.6 V, so mod_swing is held
-open in signoff/pending. Sign-off run 1 (commit 62faff6, earlier amplifiers and capacitor
-ratios) met every modulator row with -6.05, -6.03 and -6.21 dBFS, a largest
-swing of 0.519 V and 6.95 mW at tt. A first-stage sample that the bench's
-premise check refuses (its supply or input run rings at 4.875 MHz more than
-the stimulus explains) gives no figure, and the row stays open.
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|---|
+| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
+| mod_swing | largest integrator output, differential | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
+| power_tt | power from every supply and reference | at most 12 mW | 7.45 | (4.12) | (13.10) | M | met |
+| ota_pm | ota1 phase margin, lower phase | at least 60 deg | 80.1 | 86.4 | 69.6 | 2 | met |
+| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
+| cmfb_pm | common-mode loops, lowest | at least 45 deg | 53.2 | 60.7 | 46.7 | 2 | met |
+| ota_settle | full DAC step to 0.1 % | at most 30 ns | 17.4 | 27.1 | 13.4 | 2 | met |
+| stage1_settle | the same on the extracted stage | at most 30 ns | 18.02 | 29.94 | 13.64 | E | met |
+| bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 2 | met |
+| fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | open |
+| fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | open |
+| model_irr, model_sndr, model_agree | model rows | see limits | | | | | open, not built |
+| logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | | open, not built |
 
 Power is held at tt only, and the figures in parentheses are printed by the
-same bench at the other corners. In the same run, bench ota_loop printed for
-ota1 the output-stage quiescent current (431, 227 and 776 uA per side at tt,
-ss_cold and ff_hot), the phase-2 crossover (106, 194 and 133 MHz), the DC gain (79.7, 79.8 and
-71.3 dB)
-and the settling of its phase-2 fixture after a DAC-like step
-(12.2, 22.6 and 9.3 ns). Bench ota_step printed the level-shift error
-(0.5, 1.5 and -1.2 mV) and the output nfet current (454, 231 and 809 uA)
-at the measured cycle.
+same bench at the other corners. A first-stage sample that the bench's
+premise check refuses (its supply or input run rings at 4.875 MHz more
+than the stimulus explains) gives no figure, and the row stays open. The
+fs_image figures were read again from the stored records of run F through
+the Hann window of the present bench (design note 5.16). Through the
+rectangular window of run F they read 68.2 to 75.8, 37.2 and 37.3, and
+40.5 to 40.7 dB, because the ring of the stage's own pole, which the cap
+corners move off its bin, leaked into the image bin. The
+extracted stage meets stage1_settle at ss_cold by only 0.06 ns, because
+the full-width bars of the capacitor array add about 100 fF to each
+summing node. In run 2, bench ota_loop printed for ota1 the output-stage
+quiescent current (431, 227 and 776 uA per side at tt, ss_cold and
+ff_hot), the phase-2 crossover (106, 194 and 133 MHz), the DC gain (79.7,
+79.8 and 71.3 dB) and the settling of its phase-2 fixture after a
+DAC-like step (12.2, 22.6 and 9.3 ns). Bench ota_step printed the
+level-shift error (0.5, 1.5 and -1.2 mV) and the output nfet current
+(454, 231 and 809 uA) at the measured cycle.
 
-The sign-off does not meet its CPU budget. In run 2, on 8 cores with every
-bench in parallel, the first-stage bench took 16.0 to 17.8 CPU-minutes for
-each sample it finished (15 samples), the DAC-step bench 8.2 to 8.5
-CPU-minutes a corner and the loop bench about 7, while the modulator bench,
-with the looser settings, had used about 32 CPU-minutes a corner after 45
-minutes of wall time. With the defaults the modulator bench took 46 to 52
-CPU-minutes a corner in run 1. The whole sign-off therefore needs about 450
-CPU-minutes, against the budget of 200 and the limit of 30 for one
-simulation, and a 2-core machine could not finish it within the 120
-minutes of CI. Run 2 took 85 minutes of wall time.
+The sign-off does not meet its CPU budget. On this project's host, with
+other runs beside them, the modulator bench took 73.4, 85.6 and 77.3 CPU
+minutes at tt, ss_cold and ff_hot (run M), a first-stage sample 17.7 to
+22.7 CPU minutes (run F), and ota_step on the extraction 16.3, 14.5
+and 13.7 (run E). In run 2 ota_step on the schematic took 8.2 to 8.5
+and the loop bench about 7. The whole sign-off therefore needs about 650
+CPU minutes against the budget of 200, and the modulator bench breaks the
+limit of 30 for one simulation (design notes 7.4 and 7.5).
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
 cell wired to the wrong gate node) is caught by row bias_start in run 2.
+The layout fault trim_unit_bit_line (one unit of the Cs trim array on the
+next bit's line, a slip that reaches every placement of the trims cell)
+made LVS of the drawn stage fail in `signoff run signoff/stage1.toml
+--only faults` on commit 4512812.
 
-The spectrum below is that of the 512-point record of run 1 at tt, on the
-circuits of commit 62faff6, with a Blackman-Harris window. The notch of the
+The spectrum below is that of the 512-point record of run M at tt (commit
+1b22f35, schematic), with a Blackman-Harris window. The notch of the
 noise transfer function sits at 4.875 MHz and the tone at 4.9258 MHz. The
-picture doc/mod_spectrum_tt.png is written from a run's folder by `python3
--m hoaquad.benches.mod --plot build/signoff/hoaquad/spec/mod/tt
+picture doc/mod_spectrum_tt.png was written from the run's folder by `python3
+-m hoaquad.benches.mod --plot build/runs/mod_def/spec/mod/tt
 doc/mod_spectrum_tt.png`, and `make mod` writes the same plot of a fresh
 run to build/mod_spectrum.png.
 
@@ -126,19 +133,25 @@ Both commands install the Python packages they need first (`make setup`).
 The block benches at the crossed corners of supply, temperature, process and
 passives run outside CI with `make crossed`, and their results are kept in
 the design notes. `make layout` draws the first complex stage in Magic
-(swtg, trims, rail1, sc1, ota1 and stage1, each from its own script in
-layout/) into build/layout. The stage has no sign-off configuration yet, so
-no DRC, LVS or extraction of it is part of the sign-off. During design the
-cells were run through Magic's full rules, the kit's KLayout deck and
-netgen outside any project command, and came out clean (0 errors,
-0 markers, unique matches for ota1, sc1 and stage1).
+(swtg, trims, rail1, cap1, sc1, ota1 and stage1, each from its own script
+in layout/, with the shared painting procedures of layout/paint.tcl) into
+build/layout, and `make layout_png` redraws the picture below from it.
 
-The drawn stage is 673.95 um by 275.99 um (0.186 mm^2) with 308 MIM
-instances. sc1 sits in the middle, 380.68 um by 272.59 um with 288 of them,
-and the two ota1 cells, 135.42 um by 90.41 um each, are mirrored about its
-axis. Each rail's capacitor types share one centroid and the Q rail is the
-mirror of the I rail, but the I and Q plates are not interleaved and there
-is no ring of dummy plates yet.
+The drawn stage is checked by its own configuration, signoff/stage1.toml:
+Magic and KLayout DRC, LVS against layout/stage1.spice (the stage without
+the estimated wire loads of spice/stage1.spice) and C-only extraction,
+with row stage1_settle simulated on the extraction. It is 673.95 um by
+341.64 um (0.230 mm^2) with 420 MIM instances, 400 of them in sc1. The
+fixed plates of both rails (Ci, Cs, Cdac, Cd and Cc) sit in two arrays,
+one above the rails for the n sides and its point mirror below them for
+the p sides. In each array the plates of a capacitor's I and Q copies sit
+on opposite rows and opposite halves, so all of them share the array's
+centroid. A ring of 40 dummy plates on VSS
+surrounds each array. The two ota1 cells are mirrored about the capacitor
+block. The trim arrays stay at the ends of the switch rows, 15 to 100 um
+from their fixed plates, and do not share their centroid.
+
+![Drawn first stage](doc/stage1_layout.png)
 
 ## 4. Required tools
 
