@@ -297,11 +297,13 @@ After notes 5.12 and 5.13, the fs premise check still refused six of 15
 samples in sign-off run 2, always in the supply run (ratios 1.6 to 4.5).
 The held decisions feed the stage a constant DAC charge, so each record
 rings at 4.875 MHz with about 110 to 230 mV, and the supply output to be
-resolved beside it is 0.1 to 1 mV. Three remedies were simulated at tt on
-sample 5, whose supply run read 2.34 at the defaults (trial runs).
+resolved beside it is 0.1 to 1 mV. Three remedies were simulated at tt,
+mostly on sample 5, whose supply run read 2.34 at the defaults (trial
+runs).
 
-1. Both references at VCM. The ring fell to 11.8 mV, but the 4.55 MHz
-   supply output fell from 0.6 to 1.0 mV to 0.02 mV with it, so the DAC's
+1. Both references at VCM (sample 1, reltol 2e-3). The ring fell to
+   11.8 mV, but the 4.55 MHz supply output fell from the 0.6 to 1.0 mV of
+   the five samples to 0.02 mV with it, so the DAC's
    reference path carries most of the supply coupling while the decisions
    are held. A bench without that path would flatter fs_psrr, so it was
    not kept.

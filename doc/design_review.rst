@@ -166,12 +166,15 @@ that reading.
        after reset (design note 5.13), and fs refuses a record pair whose
        natural-mode bin changes by more than its stimulus explains. The
        refusals that remained came from the integration error of the
-       ring, so fs runs at reltol 3e-4 (design note 5.15).
+       ring, so fs runs at reltol 3e-4 (design note 5.15), and it reads the
+       image through a Hann window, because the cap corners move the ring
+       off its bin (design note 5.16).
      - Bench ota_step prints the level-shift error and the output nfet
        current at the measured cycle. Bench fs prints the natural-mode
        ratios and fails above 1.5. Unit tests in tests/test_spectrum.py and
        tests/test_command_benches.py (a ring that changes with the input or
-       with the supply must fail).
+       with the supply must fail), and a known-answer test of the windowed
+       image with a ring at bin 14.97.
    * - F2
      - high
      - The phase-2 loop gain has a shelf just below 0 dB from 30 to

@@ -65,7 +65,7 @@ signoff/pending with their reasons.
 | ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
 | cmfb_pm | common-mode loops, lowest | at least 45 deg | 53.2 | 60.7 | 46.7 | 2 | met |
 | ota_settle | full DAC step to 0.1 % | at most 30 ns | 17.4 | 27.1 | 13.4 | 2 | met |
-| stage1_settle | the same on the extracted stage | at most 30 ns | 18.02 | 29.94 | 13.64 | E | met |
+| stage1_settle | the same on the extracted stage | at most 30 ns | 18.02 | 29.94 | 13.64 | E | open, see below |
 | bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 2 | met |
 | fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | open |
 | fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | open |
@@ -81,6 +81,8 @@ the Hann window of the present bench (design note 5.16). Through the
 rectangular window of run F they read 68.2 to 75.8, 37.2 and 37.3, and
 40.5 to 40.7 dB, because the ring of the stage's own pole, which the cap
 corners move off its bin, leaked into the image bin. The
+sign-off holds stage1_settle open although every figure meets it, because
+its bench also needs bias, clkgen and dacdrv, which are not drawn. The
 extracted stage meets stage1_settle at ss_cold by only 0.06 ns, because
 the full-width bars of the capacitor array add about 100 fF to each
 summing node. In run 2, bench ota_loop printed for ota1 the output-stage
