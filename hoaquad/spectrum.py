@@ -161,12 +161,9 @@ def image_db(on, off, bin, window="boxcar"):
     """Ratio of bin to its mirror in on - off, in dB (positive for a clean rail).
 
     A window other than boxcar keeps a ring that sits off its bin out of the
-    mirror bin.
+    mirror bin. The boxcar reads the two bins alone.
     """
-    if window == "boxcar":
-        wanted, image = map(abs, sequences(difference(on, off), bin))
-    else:
-        wanted, image = windowed_sequences(difference(on, off), bin, window)
+    wanted, image = windowed_sequences(difference(on, off), bin, window)
     return _decibels(wanted, image, "image ratio")
 
 

@@ -50,11 +50,8 @@ proc riser {x y0 y1} { shape metal3 [expr {$x - 0.17}] [expr {min($y0,$y1) - 0.1
 # MIM capacitors
 # ======================================================================
 
-# Kit capacitor with its plate centred on (cx, cy). Its bottom plate
-# leaves on metal4 through a strip 1.16 to 1.64 um beyond the plate,
-# on the right, or on the left when flipped.
-proc mim {inst w l cx cy {flip 0}} {
-    global mim_cells
+# Kit capacitor instance inst of w by l um; returns its cell definition
+proc mim_cell {inst w l} {
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p wmin 1.0
@@ -63,7 +60,15 @@ proc mim {inst w l cx cy {flip 0}} {
     dict set p l $l
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$p
     tech unlock *
-    lappend mim_cells [instance list celldef $inst]
+    return [instance list celldef $inst]
+}
+
+# Kit capacitor with its plate centred on (cx, cy). Its bottom plate
+# leaves on metal4 through a strip 1.16 to 1.64 um beyond the plate,
+# on the right, or on the left when flipped.
+proc mim {inst w l cx cy {flip 0}} {
+    global mim_cells
+    lappend mim_cells [mim_cell $inst $w $l]
     select cell $inst
     if {$flip} { sideways }
     set margin [expr {$flip ? 1.66 : 0.2}]

@@ -9,16 +9,8 @@ drc off
 snap internal
 
 proc unit {inst u x y} {
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p wmin 1.0
-    dict set p lmin 1.0
-    dict set p w $u
-    dict set p l $u
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$p
-    tech unlock *
     global unit_cell
-    set unit_cell [instance list celldef $inst]
+    set unit_cell [mim_cell $inst $u $u]
     select cell $inst
     move to ${x}um ${y}um
     select clear
