@@ -9,7 +9,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all setup netlists test signoff check mod crossed layout layout_png clean
+.PHONY: all setup netlists test signoff check mod crossed layout pex layout_png clean
 
 all: netlists
 
@@ -35,7 +35,7 @@ test: setup netlists
 # printed when all are done, then the open rows.
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-signoff: setup netlists layout
+signoff: setup netlists layout pex
 	@for name in $(CONFIGS); do \
 	    echo "signoff run signoff/$$name.toml, log in build/$$name.signoff.log"; \
 	    rm -f build/$$name.signoff.status; \
@@ -76,6 +76,20 @@ layout: netlists
 	@mkdir -p build/layout
 	@for script in swtg trims rail1 cap1 sc1 ota1 stage1; do \
 	    $(MAGIC) layout/$$script.tcl > build/layout/$$script.build.log 2>&1 || exit 1; \
+	done
+
+# Netlists of the drawn cells that the modulator benches simulate: the
+# sign-off's own flat extraction, with the fingers of each transistor merged
+# into one device (hoaquad/pex.py), named as in the schematic of a leaf cell.
+# The sign-off matches them to the schematics before it simulates them.
+PEX_CELLS := stage1 ota1
+
+pex: layout
+	@mkdir -p build/pex
+	$(SIGNOFF) extract signoff/stage1.toml $(PEX_CELLS)
+	@for cell in $(PEX_CELLS); do \
+	    schematic=$(NETLIST)/$$cell.spice; test -f $$schematic || schematic=; \
+	    $(PYTHON) -m hoaquad.pex build/extracted/$$cell.spice build/pex/$$cell.spice $$schematic || exit 1; \
 	done
 
 # Picture of the drawn stage for the documents, committed. It needs

@@ -591,3 +591,64 @@ placed in both sides of both rails, so the slip reaches the I arrays as
 well as the Q arrays, as the same slip in a shared cell would on a chip.
 LVS of the drawn stage fails on it.
 
+
+9.4 Extracted fingers too costly to simulate
+--------------------------------------------
+
+The sign-off's flat extraction of the drawn stage holds 1,152 transistors
+against the 392 of its schematic, because Magic extracts every gate stripe
+of a multi-finger device as a device of its own (the output nfet of each
+ota1 as 20). ota_step on that netlist took 13.7 to 16.3 CPU minutes a
+corner against 8.2 to 8.5 on the schematic (run E), and the modulator and
+first-stage benches would have grown in proportion. The models
+configuration now simulates the extraction with the parallel fingers of
+each transistor written as one device with nf fingers, the total width and
+the summed junction areas (make pex, hoaquad/pex.py), as the schematics
+write them. That gives back the 392 transistors with every extracted
+capacitance, and ota_step at tt took 7.0 CPU minutes. The sign-off matches
+each merged netlist to its schematic before it simulates it. The drawn
+stage's own configuration keeps Magic's separate fingers.
+
+The two forms are the same device only at tt. The kit's ss and ff corners
+shift a transistor by its instance width, so one device of 60 um with
+nf = 20 and 20 devices of 3 um differ at ss -40 C by 7 % in drain current
+(48.6 against 45.3 uA at 0.71 V on the gate) and at ff by 6 %, while at tt
+they agree to six digits (trial decks). The kit's binning takes W / nf in
+both forms, so the difference is not a bin edge. Writing the fingers as
+m = 20 copies reproduces the separate fingers exactly, but all copies then
+share one mismatch draw, which overstates the mismatch of every merged
+device by the square root of its finger count in the first-stage samples,
+so the nf form was kept. ota_step reads 18.04, 30.98 and 13.82 ns at tt,
+ss_cold and ff_hot on the merged stage against 18.02, 29.92 and 13.64 ns on
+the separate fingers (trial runs of 2026-12-20), so ota_settle at ss_cold
+depends on this choice by 1 ns and is listed in signoff/pending.
+
+Bench ota_loop probes the output devices of ota1 by their schematic names
+(xmpo1, xmno2), which the extraction does not carry, so its first run on
+the merged ota1 failed with no such vector. A merged device of a leaf cell
+now takes the name, and the drain and source order, of the one schematic
+transistor on the same model and nets, and the 64 transistors of ota1 all
+find theirs. The shorted dummies beside the tail, which the schematic does
+not hold, keep Magic's names. Before the order was taken from the
+schematic, xmno2 came out with drain and source exchanged and the loop
+bench read an output-stage headroom of -742 mV.
+
+9.5 Drawn fingers of ota1 differ from its schematic
+---------------------------------------------------
+
+The merged extraction showed that 13 transistors of ota1 are drawn with
+another finger count than the schematic gives them, with the same total
+width, which LVS accepts. The output devices are drawn as 20 fingers (the
+schematic has 40), the input pair as 12 (6), the tail as 14 (28), the fold
+sources as 20 (19), and MN7 to MN10 as 2 and 4 (1 and 10). The kit bins by
+finger width, so the drawn amplifier is not the simulated one. A trial that
+gave the merged extraction the schematic's finger counts read ota_pm 58.6
+degrees at ss_cold and cmfb_pm 41.5 degrees at ff_hot, against 59.9 and
+43.0 degrees with the drawn counts and 86.4 and 46.7 degrees on the
+schematic (bench ota_loop, trial runs). The loss of margin therefore comes
+from the wiring of the drawn amplifier, not from its fingers. On the
+extracted ota1 the phase-1 loop gain at ss_cold stays above 0 dB up to
+1.8 GHz, where the bench takes its first crossing, and the common-mode loop
+of the phase-1 fixture at ff_hot crosses at 38 MHz with 43.0 degrees. Both rows are listed in
+signoff/pending. The finger counts of the schematic and the layout are to
+be made equal when the amplifier is next changed.
