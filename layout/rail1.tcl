@@ -46,7 +46,21 @@ set sw_width {swtg 5.17 swtg2 5.69 swtg4 6.65 swtg8 9.19 swtg16 14.31}
 set sw_ncy 3.58
 set sw_pcy 11.125
 set trim_w 44.5
-set row_h  42.64
+set trim_h 27.0
+set row_h  27.6
+
+# bit-node exits of the trim switch cells, from their labels
+foreach cell {trims trimc} {
+    set fp [open $cell.mag]
+    set xs {}
+    foreach text [split [read $fp] "\n"] {
+        if {[regexp {^rlabel metal2 (-?\d+) \S+ (-?\d+) \S+ \S+ e(\d)$} $text - x0 x1 k]} {
+            lappend xs [list $k [expr {($x0 + $x1) / 400.0}]]
+        }
+    }
+    close $fp
+    dict set exits $cell [lmap e [lsort -index 0 $xs] {lindex $e 1}]
+}
 
 # Switch cells with the roles of their a and b bars and their gate lines.
 # A role up:X rises to plate bar X, down:X drops to bus line X, and jog:X
@@ -127,12 +141,19 @@ proc row_y {side y} {
 # Plate bars and their jumpers
 # ----------------------------------------------------------------------
 # The bars stop 1 um short of the axis, where the mirrored Q rail overlaps.
+# The summing-node bar s stops after its last switch.
+proc plate_bar {side net x1} {
+    global bar_y bar_k
+    lassign [lindex $bar_y [dict get $bar_k $net]] y0 y1
+    set yb [bar $side $net]
+    set hw [expr {($y1 - $y0) / 2}]
+    shape metal4 0 [expr {$yb - $hw}] $x1 [expr {$yb + $hw}]
+}
+set s_end [dict get $jumpers s]
 foreach side {n p} {
     foreach {net x} $jumpers {
-        lassign [lindex $bar_y [dict get $bar_k $net]] y0 y1
         set yb [bar $side $net]
-        set hw [expr {($y1 - $y0) / 2}]
-        shape metal4 0 [expr {$yb - $hw}] [expr {$width - 1.0}] [expr {$yb + $hw}]
+        if {$net ne "s"} { plate_bar $side $net [expr {$width - 1.0}] }
 
         set edge [expr {$side eq "n" ? $height : 0}]
         via3_pad $x $yb
@@ -150,15 +171,21 @@ foreach side {n p} row [list $row_n $row_p] roles [list $role_n $role_p] {
     set far [expr {$side eq "n" ? "p" : "n"}]
     set flip [expr {$side eq "p"}]
 
-    # trim arrays
+    # trim switches; their units are in cap1
     foreach cell {trims trimc} x [list $x_trims $x_trimc] bar [list bs bc] {
-        set ch [expr {$cell eq "trims" ? 40.0 : $row_h}]
-        set y [expr {$side eq "n" ? [row_y n 0] : [row_y p $ch]}]
-        place $cell x$cell$side $x $y $flip $ch
+        set y [expr {$side eq "n" ? [row_y n 0] : [row_y p $trim_h]}]
+        place $cell x$cell$side $x $y $flip $trim_h
 
-        # t: metal4 bridge from the array bar to the plate bar
-        set xt [expr {$x + 20.25}]
-        shape metal4 $xt [row_y $side [expr {$ch - 0.6}]] [expr {$xt + 4.0}] [bar $side t]
+        # bit nodes straight on to the rail edge
+        set edge [expr {$side eq "n" ? $height : 0}]
+        foreach xe [dict get $exits $cell] k {0 1 2 3 4} {
+            set xe [expr {$x + $xe}]
+            shape metal2 [expr {$xe - 0.2}] [row_y $side [expr {$trim_h - 0.2}]] [expr {$xe + 0.2}] $edge
+            if {$side eq "n"} {
+                box [expr {$xe - 0.2}]um [expr {$edge - 0.3}]um [expr {$xe + 0.2}]um ${edge}um
+                label x[string index $cell 4]$k c metal2
+            }
+        }
 
         # b: out of the cell's b line beside the switch row
         set xb [expr {$x + 0.9}]
@@ -215,6 +242,7 @@ foreach side {n p} row [list $row_n $row_p] roles [list $role_n $role_p] {
             lassign [split $role :] kind net
             switch -- $kind {
                 up {
+                    if {$net eq "s"} { set s_end [expr {max($s_end, $xb)}] }
                     set y [row_y $side 20.84]
                     via2_at $xb $y
                     riser $xb $y [bar $side $net]
@@ -249,6 +277,8 @@ foreach side {n p} row [list $row_n $row_p] roles [list $role_n $role_p] {
         set x [expr {$x + $w - 0.8}]
     }
 }
+
+foreach side {n p} { plate_bar $side s [expr {$s_end + 0.6}] }
 
 # ----------------------------------------------------------------------
 # Bus, output links and joints

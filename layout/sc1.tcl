@@ -16,6 +16,7 @@ set fp [open rail1.mag]
 foreach line [split [read $fp] "\n"] {
     if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $line - x0 y0 x1 y1 name]} {
         set y($name) [expr {($y0 + $y1) / 400.0}]
+        if {[regexp {^x[sc]\d$} $name]} { lappend trim_exits [expr {($x0 + $x1) / 400.0}] }
     } elseif {[regexp {^string FIXED_BBOX 0 0 (\d+) (\d+)} $line - w h]} {
         set width [expr {$w / 200.0}]
         set rail_h [expr {$h / 200.0}]
@@ -88,6 +89,14 @@ foreach {net x} $jumpers {
             shape metal3 [expr {$xj - 0.17}] $edge [expr {$xj + 0.17}] $yb
             via3_pad $xj $yb
         }
+    }
+}
+
+# Trim bit nodes from the switch cells to the units in cap1
+foreach x $trim_exits {
+    foreach xe [list $x [mirror_x $x]] {
+        shape metal2 [expr {$xe - 0.2}] $rail_h [expr {$xe + 0.2}] $y_capn
+        shape metal2 [expr {$xe - 0.2}] $y_capp [expr {$xe + 0.2}] 0
     }
 }
 
