@@ -579,20 +579,52 @@ The common-centroid array feeds the rails through 17 full-width bars, which
 raised the extracted wiring on each summing node from about 219 to 323 fF
 (I and Q within 1.2 fF of each other). ota_step on the extraction reads
 18.02, 29.94 and 13.64 ns at tt, ss_cold and ff_hot (run E), so
-stage1_settle holds at ss_cold by 0.06 ns. Shorter summing-node bars are
-the first remedy if the amplifier changes.
+stage1_settle held at ss_cold by 0.06 ns.
 
-9.3 Layout fault in every trim array
-------------------------------------
+The trim units were then moved beside their fixed plates (note 9.4 gives
+the arrangement), and every plate bar now reaches only as far as its last
+plate. The summing nodes carry 262 to 265 fF of extracted wiring and the
+outputs 499 to 521 fF (549 to 566 fF before). ota_step on the extraction
+reads 18.16, 30.40 and 13.94 ns at tt, ss_cold and ff_hot (trial runs of
+2026-12-20 on commit db25808, Magic's separate fingers), so stage1_settle
+misses at ss_cold by 0.40 ns. Trial runs at ss_cold separated the two
+changes: the shorter Ci bars alone read 30.08 ns and the moved trim units
+with full-length bars 30.34 ns. Lighter summing nodes therefore buy no
+settling time. The bit nodes of the trim arrays now carry 39 to 137 fF of
+wiring (11 to 33 fF before), and bit 4, which is on at the bench's
+mid-code, charges it through a one-finger switch. That path is the likely
+cause, but no run has isolated it. The row stays open, and the remedy
+belongs to the amplifier and its switches, not to the wiring.
 
-The planted layout fault moves one unit of the Cs trim array onto the
-next bit's line in layout/trims.tcl. The trims cell is drawn once and
-placed in both sides of both rails, so the slip reaches the I arrays as
-well as the Q arrays, as the same slip in a shared cell would on a chip.
-LVS of the drawn stage fails on it.
+9.3 Layout fault in a trim array
+--------------------------------
 
+The planted layout fault puts the via of one bit-3 unit of the Q rail's Cs
+trim onto the bit-2 lane beside it in layout/cap1.tcl, so bit 3 has seven
+units and bit 2 five. The array cell cap1 is drawn once and placed for the
+n and the p plates, so both sides of the Q rail carry the slip, as the
+same slip in a shared cell would on a chip. LVS of the drawn stage fails
+on it (trial run of the helper branch with `--only lvs`).
 
-9.4 Extracted fingers too costly to simulate
+9.4 Trim arrays beside their plates
+-----------------------------------
+
+The trim arrays were first drawn at the ends of the switch rows, 15 to 100
+um from the plates they trim, so a gradient moved them apart from their
+fixed plates. Each five-bit array of Cs1 and Cc1 (the Q rail's and the I
+rail's tied copy) is now split into four quarters of eight unit places,
+one directly above each fixed Cs or Cc plate of its own rail in cap1. Every
+quarter holds four units of bit 4, two of bit 3 and one of bit 2, and its
+spare place holds bit 1 in column a, and in column b bit 0 on the rail's
+own half and nothing on the other half. Each quarter sits 1.6 um above its
+plate, about 11 um centre to centre for Cs and 13 um for Cc. Bits 1 to 4
+of I and Q share the array centre, as the fixed plates do, while the
+single unit of bit 0 sits on the left for I and mirrored on the right for
+Q. The trims and trimc cells now hold only the switches, and the bit nodes
+leave them for a band of 20 bit tracks between the bars and the plates.
+The stage has 420 MIM instances as before and is 673.95 um by 380.30 um.
+
+9.5 Extracted fingers too costly to simulate
 --------------------------------------------
 
 The sign-off's flat extraction of the drawn stage holds 1,152 transistors
@@ -620,7 +652,8 @@ share one mismatch draw, which overstates the mismatch of every merged
 device by the square root of its finger count in the first-stage samples,
 so the nf form was kept. ota_step reads 18.04, 30.98 and 13.82 ns at tt,
 ss_cold and ff_hot on the merged stage against 18.02, 29.92 and 13.64 ns on
-the separate fingers (trial runs of 2026-12-20), so ota_settle at ss_cold
+the separate fingers (trial runs of 2026-12-20 on the layout of commit
+4155705), so ota_settle at ss_cold
 depends on this choice by 1 ns and is listed in signoff/pending.
 
 Bench ota_loop probes the output devices of ota1 by their schematic names
@@ -633,7 +666,7 @@ not hold, keep Magic's names. Before the order was taken from the
 schematic, xmno2 came out with drain and source exchanged and the loop
 bench read an output-stage headroom of -742 mV.
 
-9.5 Drawn fingers of ota1 differ from its schematic
+9.6 Drawn fingers of ota1 differ from its schematic
 ---------------------------------------------------
 
 The merged extraction showed that 13 transistors of ota1 are drawn with

@@ -39,33 +39,43 @@ held to, the corner, whether it comes from the schematic, the model or an
 extracted layout, and the run that made it. Figures not met stay in
 signoff/pending.
 
-The figures come from three kinds of run, each named in the table. Run 2
-is sign-off run 2 of 2026-12-20 (`bash .ci/run` on a fresh clone of commit
-285d5d0, signoff 1.6c). Runs M, F and E are `signoff sim` runs of 2026-12-20
-on this project's host with every corner in one call: M is bench mod on
+The figures come from the runs named in the table. Run 2 is sign-off run
+2 of 2026-12-20 (`bash .ci/run` on a fresh clone of commit 285d5d0,
+signoff 1.6c). Runs M, F, E and X are `signoff sim` runs of 2026-12-20 on
+this project's host with every corner in one call: M is bench mod on
 commit 1b22f35 at the default time steps, F is bench fs with its five
-samples a corner on commit 4512812 (reltol 3e-4, design note 5.15), and E
-is bench ota_step of signoff/stage1.toml on the extraction of commit
-4512812 (tt in a call of its own). Commit 4512812 differs from 1b22f35 in its circuits only by the
+samples a corner on commit 4512812 (reltol 3e-4, design note 5.15), E is
+bench ota_step of signoff/stage1.toml on the extraction of commit 4512812
+(tt in a call of its own), and X holds the trial runs of benches ota_loop,
+ota_step and mod of signoff/hoaquad.toml on commit 4155705, the first that
+simulates the drawn stage and ota1 from their merged extraction (design
+note 9.5). Run M, F and run 2 are on the schematic (leaf netlists from
+xschem, junction areas on every transistor, estimated wire loads on the
+long nets of the upper levels), and runs E and X on the extracted layout
+(C-only). Commit 4512812 differs from 1b22f35 in its circuits only by the
 split of the first stage's fixed capacitors into plates and the dummy
-plates (the same capacitance on every net within 0.03 %), and later
-commits change no circuit. Every figure except the
-stage1_settle row is from the schematic (leaf netlists from xschem,
-junction areas on every transistor, estimated wire loads on the long nets
-of the upper levels). stage1_settle is from the extracted layout (C-only).
-No figure comes from the model yet. Rows marked open are listed in
-signoff/pending with their reasons.
+plates (the same capacitance on every net within 0.03 %). The stage1_settle
+figures come from the trial runs of commit db25808, which moved the trim
+units beside their plates (design note 9.2). Since commit 4155705 the
+benches ota_loop, ota_step, fs and mod of the sign-off simulate the
+extraction, so the schematic figures of the table are the last ones of
+their kind, and fs has not yet run on the extraction outside CI. No figure
+comes from the model yet. Rows marked open are listed in signoff/pending
+with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
 | mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
+| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.95 | | -6.26 | X | met at tt and ff_hot |
 | mod_swing | largest integrator output, differential | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
+| mod_swing | the same, first stage extracted | at most 0.6 V | 0.471 | | 0.471 | X | met at tt and ff_hot |
 | power_tt | power from every supply and reference | at most 12 mW | 7.45 | (4.12) | (13.10) | M | met |
-| ota_pm | ota1 phase margin, lower phase | at least 60 deg | 80.1 | 86.4 | 69.6 | 2 | met |
+| power_tt | the same, first stage extracted | at most 12 mW | 7.35 | | (12.81) | X | met |
+| ota_pm | ota1 phase margin, lower phase | at least 60 deg | 91.4 | 59.9 | 81.2 | X | open |
 | ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
-| cmfb_pm | common-mode loops, lowest | at least 45 deg | 53.2 | 60.7 | 46.7 | 2 | met |
-| ota_settle | full DAC step to 0.1 % | at most 30 ns | 17.4 | 27.1 | 13.4 | 2 | met |
-| stage1_settle | the same on the extracted stage | at most 30 ns | 18.02 | 29.94 | 13.64 | E | open, see below |
+| cmfb_pm | common-mode loops, lowest | at least 45 deg | 48.8 | 56.0 | 43.0 | X | open |
+| ota_settle | full DAC step to 0.1 %, fingers merged | at most 30 ns | 18.04 | 30.98 | 13.82 | X | open |
+| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.40 | 13.94 | db25808 | open |
 | bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 2 | met |
 | fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | open |
 | fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | open |
@@ -81,11 +91,16 @@ the Hann window of the present bench (design note 5.16). Through the
 rectangular window of run F they read 68.2 to 75.8, 37.2 and 37.3, and
 40.5 to 40.7 dB, because the ring of the stage's own pole, which the cap
 corners move off its bin, leaked into the image bin. The
-sign-off holds stage1_settle open although every figure meets it, because
-its bench also needs bias, clkgen and dacdrv, which are not drawn. The
-extracted stage meets stage1_settle at ss_cold by only 0.06 ns, because
-the full-width bars of the capacitor array add about 100 fF to each
-summing node. In run 2, bench ota_loop printed for ota1 the output-stage
+sign-off also holds stage1_settle open because its bench needs bias,
+clkgen and dacdrv, which are not drawn. The drawn stage misses it at
+ss_cold by 0.40 ns since the trim units moved beside their plates, and
+read 29.94 ns before (design note 9.2). On the extraction with merged
+fingers ota_settle reads 1 ns more at ss_cold than on Magic's separate
+fingers, because the kit's ss and ff corners shift a transistor by its
+instance width (design note 9.5). The margins of ota_pm and cmfb_pm are
+lost in the wiring of the drawn ota1 (design note 9.6).
+
+In run 2, on the schematic, bench ota_loop printed for ota1 the output-stage
 quiescent current (431, 227 and 776 uA per side at tt, ss_cold and
 ff_hot), the phase-2 crossover (106, 194 and 133 MHz), the DC gain (79.7,
 79.8 and 71.3 dB) and the settling of its phase-2 fixture after a
@@ -98,16 +113,18 @@ other runs beside them, the modulator bench took 73.4, 85.6 and 77.3 CPU
 minutes at tt, ss_cold and ff_hot (run M), a first-stage sample 17.7 to
 22.7 CPU minutes (run F), and ota_step on the extraction 16.3, 14.5
 and 13.7 (run E). In run 2 ota_step on the schematic took 8.2 to 8.5
-and the loop bench about 7. The whole sign-off therefore needs about 650
-CPU minutes against the budget of 200, and the modulator bench breaks the
-limit of 30 for one simulation (design notes 7.4 and 7.5).
+and the loop bench about 7. On the merged extraction (run X, a host loaded
+with other runs) ota_step took 7.0 to 9.0 CPU minutes and the modulator
+bench 97.1 and 93.0 at tt and ff_hot. The whole sign-off therefore needs
+about 700 CPU minutes against the budget of 200, and the modulator bench
+breaks the limit of 30 for one simulation (design notes 7.4 and 7.5).
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
 cell wired to the wrong gate node) is caught by row bias_start in run 2.
-The layout fault trim_unit_bit_line (one unit of the Cs trim array on the
-next bit's line, a slip that reaches every placement of the trims cell)
-made LVS of the drawn stage fail in `signoff run signoff/stage1.toml
---only faults` on commit 4512812.
+The layout fault trim_unit_bit_line (the via of one bit-3 unit of the Q
+rail's Cs trim on the bit-2 lane, a slip that reaches both sides of the Q
+rail because cap1 is placed twice) made LVS of the drawn stage fail in a
+trial run with `--only lvs` on commit db25808.
 
 The spectrum below is that of the 512-point record of run M at tt (commit
 1b22f35, schematic), with a Blackman-Harris window. The notch of the
@@ -138,20 +155,26 @@ the design notes. `make layout` draws the first complex stage in Magic
 (swtg, trims, rail1, cap1, sc1, ota1 and stage1, each from its own script
 in layout/, with the shared painting procedures of layout/paint.tcl) into
 build/layout, and `make layout_png` redraws the picture below from it.
+`make pex`, which `make check` runs, writes the netlists of stage1 and ota1
+that the modulator's benches simulate: the sign-off's flat extraction
+(`signoff extract`) with the fingers of each transistor merged into one
+device by hoaquad/pex.py (design note 9.5).
 
 The drawn stage is checked by its own configuration, signoff/stage1.toml:
 Magic and KLayout DRC, LVS against layout/stage1.spice (the stage without
 the estimated wire loads of spice/stage1.spice) and C-only extraction,
 with row stage1_settle simulated on the extraction. It is 673.95 um by
-341.64 um (0.230 mm^2) with 420 MIM instances, 400 of them in sc1. The
+380.30 um (0.256 mm^2) with 420 MIM instances, 400 of them in sc1. The
 fixed plates of both rails (Ci, Cs, Cdac, Cd and Cc) sit in two arrays,
 one above the rails for the n sides and its point mirror below them for
 the p sides. In each array the plates of a capacitor's I and Q copies sit
 on opposite rows and opposite halves, so all of them share the array's
 centroid. A ring of 40 dummy plates on VSS
 surrounds each array. The two ota1 cells are mirrored about the capacitor
-block. The trim arrays stay at the ends of the switch rows, 15 to 100 um
-from their fixed plates, and do not share their centroid.
+block. Each trim array of Cs1 and Cc1 is split into four quarters of
+unit plates, one 1.6 um above each fixed Cs or Cc plate of its own rail,
+so bits 1 to 4 of I and Q share the array's centroid too (design note
+9.4). The trim switches stay in the switch rows.
 
 ![Drawn first stage](doc/stage1_layout.png)
 
