@@ -685,3 +685,22 @@ extracted ota1 the phase-1 loop gain at ss_cold stays above 0 dB up to
 of the phase-1 fixture at ff_hot crosses at 38 MHz with 43.0 degrees. Both rows are listed in
 signoff/pending. The finger counts of the schematic and the layout are to
 be made equal when the amplifier is next changed.
+
+9.7 First-stage figures on the extraction
+-----------------------------------------
+
+Bench fs on the extracted stage (CI run of commit 4bdd82c, fingers merged)
+reads image ratios of 42.4 to 42.6 dB at tt, 43.0 to 43.6 dB at ss_cold and
+41.4 to 41.5 dB at ff_hot, against 63.1 to 65.5, 56.5 to 60.9 and 63.0 to
+64.3 dB on the schematic (run F). The five
+samples of a corner agree within 0.6 dB, so the drawn stage carries a
+systematic I/Q error of about 0.75 % at mid-code, which mismatch does not
+move. The trim range of 6.2 % covers it, and the row's 40 dB still holds,
+but no run has yet found which wires cause it. The wiring of the trim bit
+nodes (note 9.2), bit 0 of I and Q on opposite halves of the array, and the
+rail jumpers are candidates. The supply rejection reads 54.5 to 68.2 dB at
+tt, 42.5 to 53.4 dB at ss_cold and 52.0 to 58.3 dB at ff_hot. A sample took
+25.6 to 32.5 CPU minutes, against 17.7 to 22.7 on the schematic. The premise check refused ss_cold sample
+4, whose supply run rang 1.51 times as strongly as its stimulus explains,
+against 1.5, and no tt sample.
+

@@ -41,44 +41,44 @@ signoff/pending.
 
 The figures come from the runs named in the table. Run 2 is sign-off run
 2 of 2026-12-20 (`bash .ci/run` on a fresh clone of commit 285d5d0,
-signoff 1.6c). Runs M, F, E and X are `signoff sim` runs of 2026-12-20 on
+signoff 1.6c), and run C is `bash .ci/run` on a fresh clone of commit
+4bdd82c of 2026-12-20, the first whose sign-off simulates the drawn stage
+and ota1 from their merged extraction. Runs M, F, E and X are `signoff sim` runs of 2026-12-20 on
 this project's host with every corner in one call: M is bench mod on
 commit 1b22f35 at the default time steps, F is bench fs with its five
 samples a corner on commit 4512812 (reltol 3e-4, design note 5.15), E is
 bench ota_step of signoff/stage1.toml on the extraction of commit 4512812
 (tt in a call of its own), and X holds the trial runs of benches ota_loop,
-ota_step and mod of signoff/hoaquad.toml on commit 4155705, the first that
-simulates the drawn stage and ota1 from their merged extraction (design
-note 9.5). Run M, F and run 2 are on the schematic (leaf netlists from
+ota_step and mod of signoff/hoaquad.toml on commit 4155705 (design note
+9.5). Runs M, F and 2 are on the schematic (leaf netlists from
 xschem, junction areas on every transistor, estimated wire loads on the
-long nets of the upper levels), and runs E and X on the extracted layout
+long nets of the upper levels), and runs E, X and C on the extracted layout
 (C-only). Commit 4512812 differs from 1b22f35 in its circuits only by the
 split of the first stage's fixed capacitors into plates and the dummy
-plates (the same capacitance on every net within 0.03 %). The stage1_settle
-figures come from the trial runs of commit db25808, which moved the trim
-units beside their plates (design note 9.2). Since commit 4155705 the
-benches ota_loop, ota_step, fs and mod of the sign-off simulate the
-extraction, so the schematic figures of the table are the last ones of
-their kind, and fs has not yet run on the extraction outside CI. No figure
+plates (the same capacitance on every net within 0.03 %). Since commit 4155705 the benches ota_loop, ota_step, fs and mod of the
+sign-off simulate the extraction, so the schematic figures of the table
+are the last ones of their kind. No figure
 comes from the model yet. Rows marked open are listed in signoff/pending
 with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
 | mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
-| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.95 | | -6.26 | X | met at tt and ff_hot |
+| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.85 | not finished | -6.03 | C | met at tt and ff_hot |
 | mod_swing | largest integrator output, differential | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
-| mod_swing | the same, first stage extracted | at most 0.6 V | 0.471 | | 0.471 | X | met at tt and ff_hot |
+| mod_swing | the same, first stage extracted | at most 0.6 V | 0.555 | not finished | 0.457 | C | met at tt and ff_hot |
 | power_tt | power from every supply and reference | at most 12 mW | 7.45 | (4.12) | (13.10) | M | met |
-| power_tt | the same, first stage extracted | at most 12 mW | 7.35 | | (12.81) | X | met |
-| ota_pm | ota1 phase margin, lower phase | at least 60 deg | 91.4 | 59.9 | 81.2 | X | open |
+| power_tt | the same, first stage extracted | at most 12 mW | 7.36 | | (12.81) | C | met |
+| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 91.4 | 59.9 | 81.2 | C | open |
 | ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
-| cmfb_pm | common-mode loops, lowest | at least 45 deg | 48.8 | 56.0 | 43.0 | X | open |
-| ota_settle | full DAC step to 0.1 %, fingers merged | at most 30 ns | 18.04 | 30.98 | 13.82 | X | open |
-| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.40 | 13.94 | db25808 | open |
+| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 48.8 | 56.0 | 43.0 | C | open |
+| ota_settle | full DAC step to 0.1 %, stage extracted, fingers merged | at most 30 ns | 18.12 | 30.70 | 13.86 | C | open |
+| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.40 | 13.94 | C | open |
 | bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 2 | met |
 | fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | open |
 | fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | open |
+| fs_image | the same, stage extracted | at least 40 dB | 42.4 to 42.6 (5 of 5) | 43.0 to 43.6 (4 of 5) | 41.4 to 41.5 (5 of 5) | C, Hann | open |
+| fs_psrr | the same, stage extracted | at least 34 dB | 54.5 to 68.2 (5 of 5) | 42.5 to 53.4 (4 of 5) | 52.0 to 58.3 (5 of 5) | C | open |
 | model_irr, model_sndr, model_agree | model rows | see limits | | | | | open, not built |
 | logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | | open, not built |
 
@@ -113,10 +113,13 @@ other runs beside them, the modulator bench took 73.4, 85.6 and 77.3 CPU
 minutes at tt, ss_cold and ff_hot (run M), a first-stage sample 17.7 to
 22.7 CPU minutes (run F), and ota_step on the extraction 16.3, 14.5
 and 13.7 (run E). In run 2 ota_step on the schematic took 8.2 to 8.5
-and the loop bench about 7. On the merged extraction (run X, a host loaded
-with other runs) ota_step took 7.0 to 9.0 CPU minutes and the modulator
-bench 97.1 and 93.0 at tt and ff_hot. The whole sign-off therefore needs
-about 700 CPU minutes against the budget of 200, and the modulator bench
+and the loop bench about 7. In run C on the extraction, ota_step took 7.6 to 9.1
+CPU minutes a corner with the fingers merged and 16.6 to 17.3 on the drawn
+stage's own extraction, a first-stage sample 25.6 to 32.5, and the
+modulator bench 110.8 and 107.9 at tt and ff_hot. Its ss_cold run had
+taken more than 123 CPU minutes and was still running when this table
+was written, so its figures are missing here. The whole sign-off therefore needs
+about 890 CPU minutes against the budget of 200, and the modulator bench
 breaks the limit of 30 for one simulation (design notes 7.4 and 7.5).
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
