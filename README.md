@@ -64,11 +64,11 @@ with their reasons.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
 | mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
-| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.85 | not finished | -6.03 | C | met at tt and ff_hot |
+| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.85 | -5.66 | -6.03 | C | met |
 | mod_swing | largest integrator output, differential | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
-| mod_swing | the same, first stage extracted | at most 0.6 V | 0.555 | not finished | 0.457 | C | met at tt and ff_hot |
+| mod_swing | the same, first stage extracted | at most 0.6 V | 0.555 | 0.457 | 0.457 | C | met |
 | power_tt | power from every supply and reference | at most 12 mW | 7.45 | (4.12) | (13.10) | M | met |
-| power_tt | the same, first stage extracted | at most 12 mW | 7.36 | | (12.81) | C | met |
+| power_tt | the same, first stage extracted | at most 12 mW | 7.36 | (4.23) | (12.81) | C | met |
 | ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 91.4 | 59.9 | 81.2 | C | open |
 | ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
 | cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 48.8 | 56.0 | 43.0 | C | open |
@@ -116,10 +116,9 @@ and 13.7 (run E). In run 2 ota_step on the schematic took 8.2 to 8.5
 and the loop bench about 7. In run C on the extraction, ota_step took 7.6 to 9.1
 CPU minutes a corner with the fingers merged and 16.6 to 17.3 on the drawn
 stage's own extraction, a first-stage sample 25.6 to 32.5, and the
-modulator bench 110.8 and 107.9 at tt and ff_hot. Its ss_cold run had
-taken more than 123 CPU minutes and was still running when this table
-was written, so its figures are missing here. The whole sign-off therefore needs
-about 890 CPU minutes against the budget of 200, and the modulator bench
+modulator bench 110.8, 123.9 and 107.9 at tt, ss_cold and ff_hot. Run C
+took 915 CPU minutes of user time and 143 minutes of wall time on 8 cores. The whole sign-off therefore needs
+about 900 CPU minutes against the budget of 200, and the modulator bench
 breaks the limit of 30 for one simulation (design notes 7.4 and 7.5).
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
