@@ -90,7 +90,7 @@ def reversed_finger(finger):
 
 
 def merge(text, schematic=None):
-    """The netlist with every set of parallel fingers written as one device, and the device count."""
+    """The netlist with every set of parallel fingers written as one device, and the finger and device counts."""
     names = schematic_names(schematic) if schematic else {}
     lines = logical_lines(text)
     groups = {}
@@ -111,9 +111,9 @@ def merge(text, schematic=None):
     # A schematic name that two merged devices would share stays unused. A
     # named device takes the schematic's drain, so that its vds has the
     # schematic's sign.
-    found = {key: names.get(key[:4]) for key in groups}
-    taken = [entry[0] for entry in found.values() if entry]
-    for key, entry in found.items():
+    matched = {key: names.get(key[:4]) for key in groups}
+    taken = [entry[0] for entry in matched.values() if entry]
+    for key, entry in matched.items():
         if entry and taken.count(entry[0]) == 1:
             group = groups[key]
             group["name"] = entry[0]
@@ -133,7 +133,8 @@ def merge(text, schematic=None):
         merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                       f"w={width * len(fingers):.6g} l={length:.6g} nf={len(fingers)} "
                       + " ".join(f"{key}={sums[key]:.6g}" for key in JUNCTION))
-    return "\n".join(merged) + "\n", len(groups)
+    fingers = sum(len(group["fingers"]) for group in groups.values())
+    return "\n".join(merged) + "\n", fingers, len(groups)
 
 
 def main():
@@ -144,10 +145,9 @@ def main():
     try:
         text = source.read_text()
         schematic = Path(sys.argv[3]).read_text() if len(sys.argv) == 4 else None
-        fingers = sum(transistor(line) is not None for line in logical_lines(text))
+        result, fingers, devices = merge(text, schematic)
         if fingers == 0:
             raise ValueError(f"{source} holds no kit transistor")
-        result, devices = merge(text, schematic)
     except (OSError, ValueError) as error:
         print(f"pex: {error}", file=sys.stderr)
         sys.exit(1)

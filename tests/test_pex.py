@@ -28,9 +28,9 @@ def devices(text):
 
 
 def test_fingers_merge_with_their_junctions():
-    text, count = pex.merge(EXTRACTED)
+    text, fingers, count = pex.merge(EXTRACTED)
     found = devices(text)
-    assert count == 2
+    assert (fingers, count) == (4, 2)
     assert found["X1"][1:6] == ["outp", "ngp", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     parameters = dict(word.split("=") for word in found["X1"][6:])
     assert float(parameters["w"]) == pytest.approx(9)
@@ -44,7 +44,7 @@ def test_fingers_merge_with_their_junctions():
 
 
 def test_other_width_and_capacitors_stay_apart():
-    text, _ = pex.merge(EXTRACTED)
+    text, _, _ = pex.merge(EXTRACTED)
     found = devices(text)
     assert dict(word.split("=") for word in found["X4"][6:])["nf"] == "1"
     assert "X5" in found and "X6" in found
