@@ -133,9 +133,13 @@ A second reading of the plan raised the case below.
        netlist.
      - Partly. signoff/stage1.toml checks the drawn stage (DRC, LVS,
        C-only extraction) and runs ota_step on its extraction (row
-       stage1_settle, 29.94 ns at ss_cold against 30). ota_loop and fs
-       still run on the schematic, and the model is not built. The rest
-       stands in the pending row first_stage_extraction.
+       stage1_settle, 30.40 ns at ss_cold in CI run C of commit 4bdd82c).
+       Since commit 4155705, ota_loop, ota_step, fs and mod of
+       signoff/hoaquad.toml simulate the merged extraction of stage1 and
+       ota1 (design note 9.5). In run C that showed ota_pm, cmfb_pm,
+       ota_settle and the image ratio falling on the extraction (design
+       notes 9.6 and 9.7), and those rows stand in signoff/pending. The
+       model is not built (pending row model_benches).
 
 3. Review of the first cut
 ==========================
