@@ -17,7 +17,10 @@ vfar   vfar 0 0.9
 * Differential loop: series voltage (vac) and shunt current (iac) injection
 * at the inputs, combined after the run. Common-mode loop: current into the
 * CMFB sense node, once live and once with the CMFB mirror gate held at AC
-* ground (cdead), for the impedance ratio of Blackman.
+* ground (cdead), for the impedance ratio of Blackman. Each injection has
+* a fixture of its own: the 1 A common-mode current drives the sense node
+* to about 1e9 V, and the slightest p/n asymmetry of the drawn amplifier
+* turns that into a differential output that swamps the loop gain.
 * The level-shift and CMFB sense nodes have no DC path. A 1 GOhm hold ties
 * each to the voltage its refresh capacitor sets, so the AC operating point
 * is the switched steady state (checked by the transient below).
@@ -195,8 +198,10 @@ rdcn   sn vfar 1e9
 * ----------------------------------------------------------------------
 * ota1, phase 2 (integration)
 * ----------------------------------------------------------------------
-xa_v  a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on lo hi hi lo vcmsrc vdda 0 dut1 vac=1 cac=1
+xa_v  a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on lo hi hi lo vcmsrc vdda 0 dut1 vac=1
 xla_v a_v_op a_v_on a_v_sp a_v_sn hi lo vfar vdda 0 int2a
+xa_c  a_c_sp a_c_sn a_c_gp a_c_gn a_c_op a_c_on lo hi hi lo vcmsrc vdda 0 dut1 cac=1
+xla_c a_c_op a_c_on a_c_sp a_c_sn hi lo vfar vdda 0 int2a
 xa_i  a_i_sp a_i_sn a_i_gp a_i_gn a_i_op a_i_on lo hi hi lo vcmsrc vdda 0 dut1 iac=1
 xla_i a_i_op a_i_on a_i_sp a_i_sn hi lo vfar vdda 0 int2a
 xa_d  a_d_sp a_d_sn a_d_gp a_d_gn a_d_op a_d_on lo hi hi lo vcmsrc vdda 0 dut1 cac=1 cdead=1
@@ -211,8 +216,10 @@ xla_s a_s_op a_s_on a_s_sp a_s_sn hi lo vfar vdda 0 s_stp s_stn int2s
 * ----------------------------------------------------------------------
 * ota1, phase 1 (sampling)
 * ----------------------------------------------------------------------
-xb_v  b_v_sp b_v_sn b_v_gp b_v_gn b_v_op b_v_on hi lo lo hi vcmsrc vdda 0 dut1 vac=1 cac=1
+xb_v  b_v_sp b_v_sn b_v_gp b_v_gn b_v_op b_v_on hi lo lo hi vcmsrc vdda 0 dut1 vac=1
 xlb_v b_v_op b_v_on b_v_sp b_v_sn hi lo vfar vdda 0 int1a
+xb_c  b_c_sp b_c_sn b_c_gp b_c_gn b_c_op b_c_on hi lo lo hi vcmsrc vdda 0 dut1 cac=1
+xlb_c b_c_op b_c_on b_c_sp b_c_sn hi lo vfar vdda 0 int1a
 xb_i  b_i_sp b_i_sn b_i_gp b_i_gn b_i_op b_i_on hi lo lo hi vcmsrc vdda 0 dut1 iac=1
 xlb_i b_i_op b_i_on b_i_sp b_i_sn hi lo vfar vdda 0 int1a
 xb_d  b_d_sp b_d_sn b_d_gp b_d_gn b_d_op b_d_on hi lo lo hi vcmsrc vdda 0 dut1 cac=1 cdead=1
@@ -221,8 +228,10 @@ xlb_d b_d_op b_d_on b_d_sp b_d_sn hi lo vfar vdda 0 int1a
 * ----------------------------------------------------------------------
 * ota2, phase 2 (integration)
 * ----------------------------------------------------------------------
-xc_v  c_v_sp c_v_sn c_v_gp c_v_gn c_v_op c_v_on lo hi hi lo vcmsrc vdda 0 dut2 vac=1 cac=1
+xc_v  c_v_sp c_v_sn c_v_gp c_v_gn c_v_op c_v_on lo hi hi lo vcmsrc vdda 0 dut2 vac=1
 xlc_v c_v_op c_v_on c_v_sp c_v_sn hi lo vfar vdda 0 int2b
+xc_c  c_c_sp c_c_sn c_c_gp c_c_gn c_c_op c_c_on lo hi hi lo vcmsrc vdda 0 dut2 cac=1
+xlc_c c_c_op c_c_on c_c_sp c_c_sn hi lo vfar vdda 0 int2b
 xc_i  c_i_sp c_i_sn c_i_gp c_i_gn c_i_op c_i_on lo hi hi lo vcmsrc vdda 0 dut2 iac=1
 xlc_i c_i_op c_i_on c_i_sp c_i_sn hi lo vfar vdda 0 int2b
 xc_d  c_d_sp c_d_sn c_d_gp c_d_gn c_d_op c_d_on lo hi hi lo vcmsrc vdda 0 dut2 cac=1 cdead=1
@@ -231,8 +240,10 @@ xlc_d c_d_op c_d_on c_d_sp c_d_sn hi lo vfar vdda 0 int2b
 * ----------------------------------------------------------------------
 * ota2, phase 1 (sampling), comparator input as 20 fF of wiring
 * ----------------------------------------------------------------------
-xd_v  d_v_sp d_v_sn d_v_gp d_v_gn d_v_op d_v_on hi lo lo hi vcmsrc vdda 0 dut2 vac=1 cac=1
+xd_v  d_v_sp d_v_sn d_v_gp d_v_gn d_v_op d_v_on hi lo lo hi vcmsrc vdda 0 dut2 vac=1
 xld_v d_v_op d_v_on d_v_sp d_v_sn hi lo vfar vdda 0 int1b
+xd_c  d_c_sp d_c_sn d_c_gp d_c_gn d_c_op d_c_on hi lo lo hi vcmsrc vdda 0 dut2 cac=1
+xld_c d_c_op d_c_on d_c_sp d_c_sn hi lo vfar vdda 0 int1b
 xd_i  d_i_sp d_i_sn d_i_gp d_i_gn d_i_op d_i_on hi lo lo hi vcmsrc vdda 0 dut2 iac=1
 xld_i d_i_op d_i_on d_i_sp d_i_sn hi lo vfar vdda 0 int1b
 xd_d  d_d_sp d_d_sn d_d_gp d_d_gn d_d_op d_d_on hi lo lo hi vcmsrc vdda 0 dut2 cac=1 cdead=1
@@ -267,10 +278,10 @@ xt    t_sp t_sn t_gp t_gn t_op t_on t_ph1 t_ph1b t_ph2 t_ph2b vcmsrc vdda 0 dut1
 xlt   t_op t_on t_sp t_sn hi lo vfar vdda 0 int2a
 
 .control
-save a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on a_i_sp a_i_sn a_i_gp a_i_gn xa_v.xo.cmc xa_d.xo.cmc
-save b_v_sp b_v_sn b_v_gp b_v_gn b_i_sp b_i_sn b_i_gp b_i_gn xb_v.xo.cmc xb_d.xo.cmc
-save c_v_sp c_v_sn c_v_gp c_v_gn c_i_sp c_i_sn c_i_gp c_i_gn xc_v.xo.cmc xc_d.xo.cmc
-save d_v_sp d_v_sn d_v_gp d_v_gn d_i_sp d_i_sn d_i_gp d_i_gn xd_v.xo.cmc xd_d.xo.cmc
+save a_v_sp a_v_sn a_v_gp a_v_gn a_v_op a_v_on a_i_sp a_i_sn a_i_gp a_i_gn xa_c.xo.cmc xa_d.xo.cmc
+save b_v_sp b_v_sn b_v_gp b_v_gn b_i_sp b_i_sn b_i_gp b_i_gn xb_c.xo.cmc xb_d.xo.cmc
+save c_v_sp c_v_sn c_v_gp c_v_gn c_i_sp c_i_sn c_i_gp c_i_gn xc_c.xo.cmc xc_d.xo.cmc
+save d_v_sp d_v_sn d_v_gp d_v_gn d_i_sp d_i_sn d_i_gp d_i_gn xd_c.xo.cmc xd_d.xo.cmc
 save v.xa_i.vip#branch v.xa_i.vin#branch v.xb_i.vip#branch v.xb_i.vin#branch
 save v.xc_i.vip#branch v.xc_i.vin#branch v.xd_i.vip#branch v.xd_i.vin#branch
 save xa_v.xo.o1p xa_v.xo.ngp @m.xa_v.xo.xmpo1.msky130_fd_pr__pfet_01v8[id]
@@ -321,10 +332,10 @@ let tid = iyd / (1 - iyd)
 let td = (tvd * tid - 1) / (tvd + tid + 2)
 
 * common-mode loop gain from the sense-node impedance, live over dead
-let ca = v(xa_d.xo.cmc) / v(xa_v.xo.cmc) - 1
-let cb = v(xb_d.xo.cmc) / v(xb_v.xo.cmc) - 1
-let cc = v(xc_d.xo.cmc) / v(xc_v.xo.cmc) - 1
-let cd = v(xd_d.xo.cmc) / v(xd_v.xo.cmc) - 1
+let ca = v(xa_d.xo.cmc) / v(xa_c.xo.cmc) - 1
+let cb = v(xb_d.xo.cmc) / v(xb_c.xo.cmc) - 1
+let cc = v(xc_d.xo.cmc) / v(xc_c.xo.cmc) - 1
+let cd = v(xd_d.xo.cmc) / v(xd_c.xo.cmc) - 1
 
 let ta_db = db(ta)
 let ta_ph = 180 / pi * cph(ta)

@@ -12,6 +12,14 @@ from hoaquad.spectrum import bits_to_levels, complex_record, tone_dbfs
 
 SETTLING = 40
 
+# Time-step control of the 552-cycle run. The step is held by the truncation
+# error of the switched charges, so reltol 2e-3 and trtol 14 halve the time
+# points and the run time (24-cycle trials at ss_cold: 182 s against 342 s).
+# The 1 ns maximum step stays: without it the stored points lie up to a
+# quarter period apart and a decision is read across an output edge.
+RELTOL = 2e-3
+TRTOL  = 14
+
 REFERENCES = {"vsrefp": VREFP, "vsrefn": VREFN, "vsvcm": VCM}
 INTEGRATORS = {"i1": ("xdut.i1p", "xdut.i1n"), "q1": ("xdut.q1p", "xdut.q1n"),
                "i2": ("xdut.i2p", "xdut.i2n"), "q2": ("xdut.q2p", "xdut.q2n")}
@@ -27,7 +35,8 @@ def control():
     end = first_sample() + (RECORD - 1) * PERIOD + PERIOD / 8
     nodes = [f"v({node})" for pair in INTEGRATORS.values() for node in pair]
     supplies = ["i(vvdda)", "i(vvddd)"] + [f"i({name})" for name in REFERENCES]
-    lines = [f".save v(douti) v(doutq) {' '.join(nodes)} {' '.join(supplies)}", ".control",
+    lines = [f".save v(douti) v(doutq) {' '.join(nodes)} {' '.join(supplies)}",
+             f".options reltol={RELTOL} trtol={TRTOL}", ".control",
              f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e} 1n"]
     window = f"from={begin:.6e} to={end:.6e}"
 
