@@ -34,8 +34,8 @@ set bias {
     MB4   nfet_01v8      vbpo  ibias 2    1    4
     MNB3  nfet_01v8      vbcn  vbcn  1    3.5  1
     MNB5  nfet_01v8      vbno  vbno  1.5  0.25 4
-    MNB6  nfet_01v8      vcmb  vcmb  0.8  1    1
-    MC    nfet_01v8      cmg   cmc   4    1    1
+    MNB6  nfet_01v8      vcmb  vcmb  0.8  0.75 2
+    MC    nfet_01v8      cmg   cmc   4    0.75 2
     MPB1  pfet_01v8      vbp   vbp   8    1    1
     MPB2  pfet_01v8_lvt  vbcp  vbcp  0.85 0.6  1
     MPB3  pfet_01v8      vbcn  vbp   8    1    1

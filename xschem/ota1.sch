@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=vcmb}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdda}
 T {10 uA into the CMFB replica} 660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNB6 L=1 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNB6 L=0.75 W=1.6 nf=2 mult=1 ad=0.232 as=0.464 pd=2.18 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l49 lab=vcmb}
 C {lab_pin.sym} 580 400 0 0 {name=l50 lab=vcmb}
 C {lab_pin.sym} 620 430 0 0 {name=l51 lab=vss}
@@ -143,12 +143,12 @@ C {lab_pin.sym} 980 0 0 0 {name=l82 lab=cmg}
 C {lab_pin.sym} 1020 30 0 0 {name=l83 lab=cmg}
 C {lab_pin.sym} 1020 0 0 0 {name=l84 lab=vdda}
 T {CMFB diode, 1:1 with MP3C} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MC L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MC L=0.75 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l85 lab=cmg}
 C {lab_pin.sym} 980 200 0 0 {name=l86 lab=cmc}
 C {lab_pin.sym} 1020 230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l88 lab=vss}
-T {CMFB transconductor, low gm keeps the CM loop slow} 1060 190 0 0 0.2 0.2 {}
+T {CMFB transconductor, gm up: the sampling-phase CM loop gains phase as it speeds up} 1060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP5 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l89 lab=foldp}
 C {lab_pin.sym} 980 400 0 0 {name=l90 lab=vbcp}
