@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from hoaquad.benches import fs, mod
+from hoaquad.benches import fs, mod, run
 
 VDDD = 1.8
 
@@ -169,3 +169,26 @@ def test_mod_plot_writes_a_picture(tmp_path, loop_bits):
     mod_files(tmp_path, loop_bits)
     mod.plot(tmp_path, tmp_path / "spectrum.png")
     assert (tmp_path / "spectrum.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# Operating point of the loop bench's AC deck
+CONVERGED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+FELL_BACK = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_a_converged_operating_point_passes():
+    run.require_dc_solution(CONVERGED, "deck")
+
+
+def test_the_transient_op_fallback_fails():
+    with pytest.raises(run.SimulationError, match="did not converge"):
+        run.require_dc_solution(FELL_BACK, "deck")
+

@@ -6,7 +6,7 @@
 # deck, so the static AC fixtures (about 1,400 devices) stay out of the
 # transient deck, which holds only the step fixture and the clocked one.
 
-from hoaquad.benches.run import command, measures, report, simulate
+from hoaquad.benches.run import command, measures, report, require_dc_solution, simulate
 
 FIXTURES = "benches/ota_loop_fixtures.sp"
 
@@ -17,7 +17,11 @@ TRAN_FIGURES = ("settle2_ns", "ls_tran_mv", "iq_out_ua", "idd_ua")
 
 
 def main():
-    _, _, ac = simulate("loop_ac", "hoaquad amplifier loops, AC", (FIXTURES, "benches/ota_loop.sp"), "")
+    # The AC deck's operating point holds eighteen amplifiers. With KLU its
+    # gmin and source stepping all failed at ss 1.98 V -40 C (crossed
+    # corners), and with the default solver it converges, so it keeps that.
+    _, _, ac = simulate("loop_ac", "hoaquad amplifier loops, AC", (FIXTURES, "benches/ota_loop.sp"), "", klu=False)
+    require_dc_solution(ac, "ota_loop AC deck")
     _, _, tran = simulate("loop_tran", "hoaquad amplifier loops, transient", (FIXTURES, "benches/ota_loop_tran.sp"), "")
     report(measures(ac, AC_FIGURES) | measures(tran, TRAN_FIGURES))
 

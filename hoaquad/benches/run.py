@@ -24,8 +24,19 @@ VREFN  = 0.65
 FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$")
 
 
+# ngspice's last resort when gmin and source stepping fail: a pseudo-transient
+# whose end state need not be a DC solution and can leave a loop latched
+FALLBACK_OP = re.compile(r"(?im)^\s*note:\s*transient op started")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def require_dc_solution(log, name):
+    """Fail a deck whose operating point came from the pseudo-transient fallback."""
+    if FALLBACK_OP.search(log):
+        raise SimulationError(f"{name}: the operating point did not converge and ngspice fell back to a transient op")
 
 
 def environment():
@@ -42,9 +53,10 @@ def conditions():
     return f".param start={START:.6e} period={PERIOD:.9e} vcm={VCM} vrefp={VREFP} vrefn={VREFN}"
 
 
-def deck(title, includes, body):
+def deck(title, includes, body, klu=True):
     # KLU halves the run time of these transients; none of them runs .noise, which KLU breaks.
-    lines = [f"* {title}", conditions()] + [f'.include "{path}"' for path in includes] + [".options klu", body, ".end", ""]
+    solver = [".options klu"] if klu else []
+    lines = [f"* {title}", conditions()] + [f'.include "{path}"' for path in includes] + solver + [body, ".end", ""]
     return "\n".join(lines)
 
 
@@ -78,11 +90,11 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def simulate(name, title, circuit, control):
+def simulate(name, title, circuit, control, klu=True):
     """Run a bench deck of the kit header, the cells, the circuit files and a control block, in the run folder."""
     settings = environment()
     folder = settings["SIGNOFF_DIR"]
-    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control)
+    text = deck(title, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], *(ROOT / path for path in circuit)], control, klu)
     return folder, settings, ngspice(folder, f"{name}_run", text)
 
 
