@@ -523,7 +523,7 @@ except ota_step.
      - 1.000
      - 1.000
      - 1.000
-   * - ota_loop, pm / pm2 / cm_pm (deg)
+   * - ota_loop, pm / pm2 / cm_pm (deg), commit 1b22f35
      - 79.0 / 93.9 / 52.3
      - 82.1 / 98.7 / 43.2
      - 81.0 / 95.4 / 54.7
@@ -532,6 +532,15 @@ except ota_step.
      - 77.1 / 94.1 / 60.8
      - 81.6 / 95.9 / 58.0
      - 79.0 / 94.7 / 45.2
+   * - ota_loop, the same with the CMFB of note 9.9 (deg)
+     - 79.0 / 93.9 / 53.3
+     - 82.1 / 98.7 / 49.4
+     - 81.0 / 95.4 / 54.9
+     - 70.0 / 87.1 / 59.0
+     - 71.4 / 92.4 / 53.7
+     - 77.1 / 94.1 / 60.2
+     - 81.6 / 95.9 / 57.4
+     - 79.0 / 94.7 / 48.1
    * - ota_step, settling
      - 16.5 ns
      - 20.6 ns
@@ -549,6 +558,18 @@ compensated by the Miller capacitor, which note 5.14 cut to 0.75 pF, and
 the locked corners keep 46.7 degrees or more. It is listed in
 signoff/pending, not mended, because ota1 is now drawn and the fixes tried
 in note 5.14 lost phase elsewhere.
+
+The CMFB transconductor of note 9.9 mends it. The ota_loop cases were run
+again on 2026-12-21 (`make crossed CROSSED_BENCHES=ota_loop`, commit
+d0776bd, schematic): the common-mode loop now keeps 49.4 degrees at ss
+1.62 V 85 C and 48.1 at fs 1.8 V 27 C, and every case meets its rows. In
+that run the AC deck's operating point at ss 1.98 V -40 C fell back to
+ngspice's transient op after its gmin and source stepping failed with the
+KLU solver, and the bench read no crossover. The AC deck now uses the
+default solver, with which the same case converges (the row above, rerun
+on commit 957ec22), and the bench fails any deck whose operating
+point falls back (hoaquad/benches/run.py, with a test). The ota_step cases
+were not rerun after the change.
 
 The two cases that failed on the earlier amplifier (ota_step at ss 1.98 V
 -40 C, 30.1 ns, and at ss 1.62 V -40 C with low res and cap, 37.6 ns, run
@@ -678,13 +699,14 @@ finger width, so the drawn amplifier is not the simulated one. A trial that
 gave the merged extraction the schematic's finger counts read ota_pm 58.6
 degrees at ss_cold and cmfb_pm 41.5 degrees at ff_hot, against 59.9 and
 43.0 degrees with the drawn counts and 86.4 and 46.7 degrees on the
-schematic (bench ota_loop, trial runs). The loss of margin therefore comes
-from the wiring of the drawn amplifier, not from its fingers. On the
-extracted ota1 the phase-1 loop gain at ss_cold stays above 0 dB up to
-1.8 GHz, where the bench takes its first crossing, and the common-mode loop
-of the phase-1 fixture at ff_hot crosses at 38 MHz with 43.0 degrees. Both rows are listed in
-signoff/pending. The finger counts of the schematic and the layout are to
-be made equal when the amplifier is next changed.
+schematic (bench ota_loop, trial runs). The ota_pm readings of this note
+were made through the bench fault of note 9.8 and say nothing about the
+amplifier. The common-mode readings were not touched by it: the common-mode
+loop of the phase-1 fixture at ff_hot crosses at 38 MHz with 43.0 degrees
+on the drawn counts and 41.5 on the schematic's, so the drawn fingers are
+not its cause. cmfb_pm is listed in signoff/pending. The finger counts of
+the schematic and the layout are to be made equal when the amplifier is
+next changed.
 
 9.7 First-stage figures on the extraction
 -----------------------------------------
@@ -703,4 +725,51 @@ tt, 42.5 to 53.4 dB at ss_cold and 52.0 to 58.3 dB at ff_hot. A sample took
 25.6 to 32.5 CPU minutes, against 17.7 to 22.7 on the schematic. The premise check refused ss_cold sample
 4, whose supply run rang 1.51 times as strongly as its stimulus explains,
 against 1.5, and no tt sample.
+
+9.8 Loop gain of the drawn ota1 read through the common-mode injection
+----------------------------------------------------------------------
+
+On the extracted ota1, bench ota_loop crossed 0 dB at 1.8 GHz in phase 1
+and 2.5 GHz in phase 2 at ss_cold, and printed ota_pm 91.4, 59.9 and 81.2
+degrees at tt, ss_cold and ff_hot (run C). The loop gain printed point by
+point (trial run of 2026-12-21 at ss_cold) read -0.22 dB at 10 Hz, where
+the schematic reads 66 dB, and stayed within 10 dB of 0 dB up to 2 GHz.
+The voltage-injection fixture of each loop also carried the 1 A
+common-mode current into the CMFB sense node, because it served as the
+live half of the common-mode measurement. In the AC solution that current
+drives the output common mode to about 1e9 V. The schematic is exactly
+symmetric, so none of it reached the differential outputs, but the drawn
+amplifier is not, and at 10 Hz its summing nodes carried 4.5 + 13j V of
+differential response against the 1 V injected. The bench now gives each
+injection a fixture of its own (x?_c for the common-mode current). On the
+extracted ota1 it reads ota_pm 73.7, 83.2 and 63.4 degrees with phase-1
+crossovers of 285, 332 and 352 MHz, and the common-mode margins are
+unchanged at 48.8, 56.0 and 43.0 degrees (run L, commit 793c7a8, bench
+ota_loop at tt, ss_cold and ff_hot). ota_pm is met. cmfb_pm still missed
+at ff_hot (note 9.9).
+
+9.9 Common-mode margin of the drawn ota1 at ff_hot
+--------------------------------------------------
+
+On the extracted ota1 the common-mode loop of the sampling-phase fixture
+kept 43.0 degrees at ff_hot, crossing at 38 MHz, against the 45 of
+cmfb_pm and 46.7 on the schematic. Its CMFB transconductor MC had been
+kept small (4/1 um) on the rule of the first cut that a low gm keeps the
+common-mode loop slow and safe. AC trials on the merged extraction at
+ff_hot (2026-12-21, MC and its 1:5 replica MNB6 changed together) showed
+the opposite: with less gm the loop crosses lower and keeps less phase
+(L 1.5 um: 39.2 degrees; L 2 um: 35.8 degrees at 24 MHz), and with more
+it keeps more (L 0.75 um: 44.7; W 8 um: 45.4; W 12 um: 45.9; W 16 um:
+45.9; W 8 um and L 0.75 um: 46.2 degrees). Halving the CMFB mirror
+(MPD, MP3C and MP4C at 10 um) gave 43.3 degrees. The loop's phase rises
+with frequency around its crossover, so the gain saturates near 46
+degrees. MC is now 8/0.75 um in two fingers and MNB6 1.6/0.75 um in two
+fingers, the same in the schematic and in layout/ota1.tcl, which keeps the
+stage's area. The drawn stage passes DRC, LVS and extraction
+(`signoff run signoff/stage1.toml --only lock,drc,lvs,pex`, 2026-12-21).
+On the extracted ota1 bench ota_loop reads cmfb_pm 50.1, 60.2 and 46.3
+degrees, ota_pm 73.6, 82.5 and 63.4 degrees, ota2_pm 95.1, 103.8 and
+87.6 degrees and an output-stage headroom of 435, 280 and 380 mV at tt,
+ss_cold and ff_hot (run L2, commit 957ec22). The row is met with 1.3
+degrees to spare at ff_hot.
 
