@@ -454,6 +454,78 @@ circuit change would halve it. With the modulator at the defaults (73.4
 CPU minutes at tt on the loaded host of this section) and fs at reltol
 3e-4 (note 5.15), the sign-off stays far above its budget.
 
+7.6 Time steps of the modulator on the extracted stage
+-----------------------------------------------------
+
+On the extracted stage the modulator bench took 110.8, 123.9 and 107.9 CPU
+minutes in CI run C, and the CI run of commit 8695f67, whose sign-off
+waited on the ss_cold run, did not finish within its 120 minutes. Trials of 24 cycles at ss_cold on the extracted stage (2026-12-21,
+six at a time on this project's host) took 342 s at the defaults (6351
+time points, 1307 rejected, 5.4 Newton iterations a point), 302 s without
+the 1 ns maximum step, 240 s at reltol 2e-3, 247 s at trtol 14, 202 s at
+reltol 3e-3, 250 s at chgtol 1e-13, 324 s with abstol 1e-10 and vntol
+1e-5, 338 s with itl4 30 and 182 s with reltol 2e-3 and trtol 14 together
+(3101 points, 236 rejected). A larger itl4 changed nothing, so the
+rejected points come from the truncation error, not from Newton failures.
+The bench now runs at reltol 2e-3 and trtol 14 and keeps its 1 ns maximum
+step (note 7.1).
+
+The whole run at those settings (run V, commit 793c7a8, the stage and
+ota1 of run C, eleven to fourteen runs at a time on this host) read
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tone (dBFS), run V / run C
+     - -5.80 / -5.85
+     - -5.61 / -5.66
+     - -6.06 / -6.03
+   * - largest integrator output (V), run V / run C
+     - 0.458 / 0.555
+     - 0.578 / 0.457
+     - 0.483 / 0.457
+   * - power (mW), run V / run C
+     - 7.37 / 7.36
+     - 4.23 / 4.23
+     - 12.96 / 12.81
+   * - CPU minutes, run V / run C
+     - 69.3 / 110.8
+     - 73.4 / 123.9
+     - 67.0 / 107.9
+
+The tone moved by 0.05, 0.05 and 0.03 dB (run C's figures are rounded to
+0.01 dB). The in-band noise beside the tone reads about -49 dBFS at tt
+(centre bin), so any change of the bitstream moves a -6 dBFS tone bin by up
+to about 0.05 dB, and the comparison cannot resolve less. The largest
+integrator output is the peak of one 512-cycle trajectory and moved by
+-0.10, +0.12 and +0.03 V; between the schematic and the extraction at the
+defaults it had moved by up to 0.05 V (runs M and C). At ss_cold it now
+reads 0.578 V against the limit of 0.6, which leaves the row 4 % of margin
+where the defaults read 24 %. That is recorded here as the price of the
+time steps. The plan (hoaquad architecture, section 2) asks for 15 % of
+margin to the 0.6 V limit and, where a transistor run shows less, for k1
+to drop to 0.27 with the stage-1 capacitors scaled. Run C already showed
+0.555 V at tt (7.5 %), and run V shows 0.578 V at ss_cold (3.7 %). That
+rescaling means new capacitor plates in the drawn stage and is not done;
+it is listed in signoff/pending as swing_margin.
+
+The same trtol 14 was tried on bench fs (tt, five samples, against the
+defaults of the same commit): the image ratios moved by -0.37 to +0.41 dB,
+within the 0.5 dB allowed, but the supply rejection moved by -8.3 to +3.5
+dB (53.2 to 62.0 dB against 54.5 to 68.2 dB), so fs keeps its settings. A
+sample there took 20.2 to 21.4 CPU minutes against 30.6 to 31.6.
+
+Bench ota_loop ran its two transients on a deck that also held the
+eighteen static AC fixtures, and with the four common-mode fixtures of
+note 9.8 its tt run passed 30 minutes of wall time on the loaded host
+(trial). The bench is now a command bench with an AC deck and a transient
+deck that holds only the step fixture and the clocked one, and takes 2.5
+to 3.9 CPU minutes a corner (run L2).
+
 8. Crossed corners
 ==================
 

@@ -208,7 +208,11 @@ that reading.
        first-stage figures and broke the modulator's decision readout
        (design notes section 7). A profile spreads the time over every
        block (design note 7.5), and fs now needs a tighter tolerance
-       (design note 5.15), so no fix is in place.
+       (design note 5.15). On the extracted stage the modulator took 108
+       to 124 CPU-minutes a corner, and since commit 793c7a8 it runs at
+       reltol 2e-3 and trtol 14 with its 1 ns maximum step, which took 67
+       to 73 (design note 7.6). The loop bench holds its transients in a
+       deck of their own since commit d0776bd.
      - cpu_minutes printed by every command bench. Not met: the budget of
        200 CPU-minutes and the 30 CPU-minute limit per simulation.
    * - S5

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 
 # Two decks share the fixtures. A transient evaluates every device of its
-# deck, so the static AC fixtures (about 1,400 devices) stay out of the
-# transient deck, which holds only the step fixture and the clocked one.
+# deck, so the eighteen static AC fixtures stay out of the transient deck,
+# which holds only the step fixture and the clocked one.
 
 from hoaquad.benches.run import command, measures, report, require_dc_solution, simulate
 
@@ -23,6 +23,7 @@ def main():
     _, _, ac = simulate("loop_ac", "hoaquad amplifier loops, AC", (FIXTURES, "benches/ota_loop.sp"), "", klu=False)
     require_dc_solution(ac, "ota_loop AC deck")
     _, _, tran = simulate("loop_tran", "hoaquad amplifier loops, transient", (FIXTURES, "benches/ota_loop_tran.sp"), "")
+    require_dc_solution(tran, "ota_loop transient deck")
     report(measures(ac, AC_FIGURES) | measures(tran, TRAN_FIGURES))
 
 
