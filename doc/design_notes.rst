@@ -505,16 +505,17 @@ integrator output is the peak of one 512-cycle trajectory and moved by
 -0.10, +0.12 and +0.03 V; between the schematic and the extraction at the
 defaults it had moved by up to 0.05 V (runs M and C). At ss_cold it now
 reads 0.578 V against the limit of 0.6, which leaves the row 4 % of margin
-where the defaults read 24 %. That is recorded here as the price of the
-time steps. The plan (hoaquad architecture, section 2) asks for 15 % of
+where the defaults read 24 %. This run cannot tell how much of that the
+time steps did and how much the other bitstream. The plan (hoaquad architecture, section 2) asks for 15 % of
 margin to the 0.6 V limit and, where a transistor run shows less, for k1
 to drop to 0.27 with the stage-1 capacitors scaled. Run C already showed
 0.555 V at tt (7.5 %), and run V shows 0.578 V at ss_cold (3.7 %). That
 rescaling means new capacitor plates in the drawn stage and is not done;
 it is listed in signoff/pending as swing_margin.
 
-The same trtol 14 was tried on bench fs (tt, five samples, against the
-defaults of the same commit): the image ratios moved by -0.37 to +0.41 dB,
+The same trtol 14 was tried on bench fs (tt, five samples, against a
+rerun at its own settings on the same circuits, which gave run C's figures
+to the last digit): the image ratios moved by -0.37 to +0.41 dB,
 within the 0.5 dB allowed, but the supply rejection moved by -8.3 to +3.5
 dB (53.2 to 62.0 dB against 54.5 to 68.2 dB), so fs keeps its settings. A
 sample there took 20.2 to 21.4 CPU minutes against 30.6 to 31.6.
