@@ -513,12 +513,31 @@ to drop to 0.27 with the stage-1 capacitors scaled. Run C already showed
 rescaling means new capacitor plates in the drawn stage and is not done;
 it is listed in signoff/pending as swing_margin.
 
+The CI run of commit c438e0a (run G, the CMFB of note 9.9, modulator and
+first stage at the new time steps) took 84.7 minutes of wall time and 616
+CPU minutes on 8 cores. Its modulator read -5.81, -5.62 and -5.99 dBFS,
+7.40 mW at tt, and a largest integrator output of 0.497, 0.609 and 0.516
+V at tt, ss_cold and ff_hot, so mod_swing now misses at ss_cold by 9 mV
+(the Q output of the first stage). The row is listed in signoff/pending
+with the remedy of the plan, which is not done.
+
 The same trtol 14 was tried on bench fs (tt, five samples, against a
 rerun at its own settings on the same circuits, which gave run C's figures
 to the last digit): the image ratios moved by -0.37 to +0.41 dB,
 within the 0.5 dB allowed, but the supply rejection moved by -8.3 to +3.5
-dB (53.2 to 62.0 dB against 54.5 to 68.2 dB), so fs keeps its settings. A
-sample there took 20.2 to 21.4 CPU minutes against 30.6 to 31.6.
+dB (53.2 to 62.0 dB against 54.5 to 68.2 dB), more than the 0.5 dB a
+tolerance change may move a first-stage figure. A sample there took 20.2
+to 21.4 CPU minutes against 30.6 to 31.6. fs first kept its settings, but
+the CI run of commit 381366e (modulator at the new settings, fs at its
+own) had finished only 2 of its 15 first-stage samples after 41 minutes,
+with the modulator runs holding three cores until about 88 minutes, and
+was on course to end after about 128 minutes; it was stopped. Since
+commit 13c133c bench fs runs at trtol 14 as well, and the broken 0.5 dB
+rule for fs_psrr is listed in signoff/pending as fs_time_steps. The
+supply rejection of this bench carries several dB of numerical error at
+any setting tried so far (note 5.15). In the tt trial every sample read
+53 dB or more at both settings against the row's 34 dB; at ss_cold run C
+read down to 42.5 dB.
 
 Bench ota_loop ran its two transients on a deck that also held the
 eighteen static AC fixtures, and with the four common-mode fixtures of
@@ -844,5 +863,9 @@ On the extracted ota1 bench ota_loop reads cmfb_pm 50.1, 60.2 and 46.3
 degrees, ota_pm 73.6, 82.5 and 63.4 degrees, ota2_pm 95.1, 103.8 and
 87.6 degrees and an output-stage headroom of 435, 280 and 380 mV at tt,
 ss_cold and ff_hot (run L2, commit 957ec22). The row is met with 1.3
-degrees to spare at ff_hot.
+degrees to spare at ff_hot. Settling hardly moved: ota_step reads 18.16,
+30.26 and 13.88 ns on the merged extraction (18.12, 30.70 and 13.86 ns
+before) and stage1_settle 18.16, 30.52 and 13.80 ns on Magic's separate
+fingers (18.16, 30.40 and 13.94 ns before), both from the CI run of commit
+381366e (run D), so both rows still miss at ss_cold.
 

@@ -39,94 +39,90 @@ held to, the corner, whether it comes from the schematic, the model or an
 extracted layout, and the run that made it. Figures not met stay in
 signoff/pending.
 
-The figures come from the runs named in the table. Run 2 is sign-off run
-2 of 2026-12-20 (`bash .ci/run` on a fresh clone of commit 285d5d0,
-signoff 1.6c), and run C is `bash .ci/run` on a fresh clone of commit
-4bdd82c of 2026-12-20, the first whose sign-off simulates the drawn stage
-and ota1 from their merged extraction. Runs M, F, E and X are `signoff sim` runs of 2026-12-20 on
-this project's host with every corner in one call: M is bench mod on
-commit 1b22f35 at the default time steps, F is bench fs with its five
-samples a corner on commit 4512812 (reltol 3e-4, design note 5.15), E is
-bench ota_step of signoff/stage1.toml on the extraction of commit 4512812
-(tt in a call of its own), and X holds the trial runs of benches ota_loop,
-ota_step and mod of signoff/hoaquad.toml on commit 4155705 (design note
-9.5). Runs M, F and 2 are on the schematic (leaf netlists from
-xschem, junction areas on every transistor, estimated wire loads on the
-long nets of the upper levels), and runs E, X and C on the extracted layout
-(C-only). Commit 4512812 differs from 1b22f35 in its circuits only by the
-split of the first stage's fixed capacitors into plates and the dummy
-plates (the same capacitance on every net within 0.03 %). Since commit 4155705 the benches ota_loop, ota_step, fs and mod of the
-sign-off simulate the extraction, so the schematic figures of the table
-are the last ones of their kind. No figure
-comes from the model yet. Rows marked open are listed in signoff/pending
-with their reasons.
+The figures come from the runs named in the table. Run G is `bash
+.ci/run` on a fresh clone of commit c438e0a of 2026-12-21, with an empty
+HOME and a read-only copy of the shared documents beside it, on this
+project's host (8 cores); it holds the present circuits and benches. Run D
+is the same on commit 381366e, stopped after 41 minutes when it was on
+course to overrun the 120 minutes of CI (design note 7.6); its stage1
+configuration had finished. Runs V and L2 are `signoff sim` runs of
+2026-12-21 with every corner in one call: V is bench mod at reltol 2e-3
+and trtol 14 on commit 793c7a8 (the stage and ota1 of run C), and L2 is
+bench ota_loop on commit 957ec22. Of the runs of 2026-12-20, run C is
+`bash .ci/run` on commit 4bdd82c, run 2 is sign-off run 2 (commit
+285d5d0), M is bench mod on commit 1b22f35 and F is bench fs on commit
+4512812. Runs M, F and 2 are on the schematic (leaf netlists from xschem,
+junction areas on every transistor, estimated wire loads on the long nets
+of the upper levels). Runs C, D, G, V and L2 are on the extracted layout
+(C-only) of the drawn stage and ota1 with their fingers merged, and
+stage1_settle on the drawn stage's own extraction with Magic's separate
+fingers. Between runs C and G the CMFB transconductor of ota1 changed
+(design note 9.9), bench ota_loop gained fixtures of its own for the
+common-mode loops (9.8), and benches mod and fs changed their time steps
+(7.6). No figure comes from the model yet. Rows marked open are listed in
+signoff/pending with their reasons.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
-| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
-| mod_tone_tt, mod_tone | the same, first stage extracted | -7.5 to -4.5 dBFS | -5.85 | -5.66 | -6.03 | C | met |
-| mod_swing | largest integrator output, differential | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
-| mod_swing | the same, first stage extracted | at most 0.6 V | 0.555 | 0.457 | 0.457 | C | met |
-| power_tt | power from every supply and reference | at most 12 mW | 7.45 | (4.12) | (13.10) | M | met |
-| power_tt | the same, first stage extracted | at most 12 mW | 7.36 | (4.23) | (12.81) | C | met |
-| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 91.4 | 59.9 | 81.2 | C | open |
-| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | 2 | met |
-| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 48.8 | 56.0 | 43.0 | C | open |
-| ota_settle | full DAC step to 0.1 %, stage extracted, fingers merged | at most 30 ns | 18.12 | 30.70 | 13.86 | C | open |
-| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.40 | 13.94 | C | open |
-| bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 2 | met |
-| fs_image | first stage, image at mid-code, 5 samples | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | open |
-| fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | open |
-| fs_image | the same, stage extracted | at least 40 dB | 42.4 to 42.6 (5 of 5) | 43.0 to 43.6 (4 of 5) | 41.4 to 41.5 (5 of 5) | C, Hann | open |
-| fs_psrr | the same, stage extracted | at least 34 dB | 54.5 to 68.2 (5 of 5) | 42.5 to 53.4 (4 of 5) | 52.0 to 58.3 (5 of 5) | C | open |
+| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz, extracted | -7.5 to -4.5 dBFS | -5.81 | -5.62 | -5.99 | G | met |
+| mod_tone_tt, mod_tone | the same, schematic | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
+| mod_swing | largest integrator output, differential, extracted | at most 0.6 V | 0.497 | 0.609 | 0.516 | G | open |
+| mod_swing | the same, schematic | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
+| power_tt | power from every supply and reference, extracted | at most 12 mW | 7.40 | (4.26) | (12.98) | G | met |
+| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 73.6 | 82.5 | 63.4 | L2, G | met |
+| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | L2, G | met |
+| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 50.1 | 60.2 | 46.3 | L2, G | met |
+| ota_settle | full DAC step to 0.1 %, stage extracted, fingers merged | at most 30 ns | 18.16 | 30.26 | 13.88 | G | open |
+| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.52 | 13.80 | G | open |
+| bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | G | met |
+| fs_image | first stage, image at mid-code, 5 samples, extracted | at least 40 dB | 42.41 to 42.94 (4 of 5) | 43.17 to 44.47 (5 of 5) | 40.92 to 41.57 (4 of 5) | G, Hann | open |
+| fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples, extracted | at least 34 dB | 52.3 to 54.1 (4 of 5) | 41.7 to 50.3 (5 of 5) | 50.3 to 59.5 (4 of 5) | G | open |
+| fs_image | the same, schematic, reltol 3e-4 and trtol 7 | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | |
+| fs_psrr | the same, schematic, reltol 3e-4 and trtol 7 | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | |
 | model_irr, model_sndr, model_agree | model rows | see limits | | | | | open, not built |
 | logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | | open, not built |
 
 Power is held at tt only, and the figures in parentheses are printed by the
 same bench at the other corners. A first-stage sample that the bench's
 premise check refuses (its supply or input run rings at 4.875 MHz more
-than the stimulus explains) gives no figure, and the row stays open. The
-fs_image figures were read again from the stored records of run F through
-the Hann window of the present bench (design note 5.16). Through the
-rectangular window of run F they read 68.2 to 75.8, 37.2 and 37.3, and
-40.5 to 40.7 dB, because the ring of the stage's own pole, which the cap
-corners move off its bin, leaked into the image bin. The
-sign-off also holds stage1_settle open because its bench needs bias,
-clkgen and dacdrv, which are not drawn. The drawn stage misses it at
-ss_cold by 0.40 ns since the trim units moved beside their plates, and
-read 29.94 ns before (design note 9.2). On the extraction with merged
-fingers ota_settle reads 1 ns more at ss_cold than on Magic's separate
-fingers, because the kit's ss and ff corners shift a transistor by its
-instance width (design note 9.5). The margins of ota_pm and cmfb_pm are
-lost in the wiring of the drawn ota1 (design note 9.6).
+than the stimulus explains) gives no figure, and the row stays open; the
+count of measured samples is given beside each range. Since commit 13c133c
+bench fs runs at trtol 14, which moved the supply rejection of the tt
+samples by up to 8.3 dB in a trial and so breaks the 0.5 dB rule for a
+tolerance change (listed in signoff/pending as fs_time_steps, design note
+7.6). The modulator at its present time steps read the tone within 0.05 dB
+of the defaults, but its largest integrator output moved by up to 0.12 V
+(run V against run C, design note 7.6). In run G it reads 0.609 V at
+ss_cold, over the limit (mod_swing in signoff/pending), and the plan's
+15 % margin on it is not shown (swing_margin). The sign-off also holds
+stage1_settle open because its bench needs bias, clkgen and dacdrv, which
+are not drawn. The drawn stage misses it at ss_cold, as the merged
+extraction misses ota_settle (design notes 9.2, 9.5 and 9.9).
 
-In run 2, on the schematic, bench ota_loop printed for ota1 the output-stage
-quiescent current (431, 227 and 776 uA per side at tt, ss_cold and
-ff_hot), the phase-2 crossover (106, 194 and 133 MHz), the DC gain (79.7,
-79.8 and 71.3 dB) and the settling of its phase-2 fixture after a
-DAC-like step (12.2, 22.6 and 9.3 ns). Bench ota_step printed the
-level-shift error (0.5, 1.5 and -1.2 mV) and the output nfet current
-(454, 231 and 809 uA) at the measured cycle.
+Bench ota_loop on the extracted ota1 printed, in run G, the output-stage
+quiescent current (389, 212 and 723 uA per side at tt, ss_cold and
+ff_hot), the phase-2 crossover (100, 169 and 125 MHz), the DC gain
+(79.7, 79.1 and 71.2 dB) and the settling of its phase-2 fixture after
+a DAC-like step (11.8, 22.4 and 9.4 ns). Bench ota_step printed the
+level-shift error (0.35, -0.26 and -0.24 mV) and the output nfet current
+(411, 213 and 758 uA) at the measured cycle.
 
-The sign-off does not meet its CPU budget. On this project's host, with
-other runs beside them, the modulator bench took 73.4, 85.6 and 77.3 CPU
-minutes at tt, ss_cold and ff_hot (run M), a first-stage sample 17.7 to
-22.7 CPU minutes (run F), and ota_step on the extraction 16.3, 14.5
-and 13.7 (run E). In run 2 ota_step on the schematic took 8.2 to 8.5
-and the loop bench about 7. In run C on the extraction, ota_step took 7.6 to 9.1
-CPU minutes a corner with the fingers merged and 16.6 to 17.3 on the drawn
-stage's own extraction, a first-stage sample 25.6 to 32.5, and the
-modulator bench 110.8, 123.9 and 107.9 at tt, ss_cold and ff_hot. Run C
-took 915 CPU minutes of user time and 143 minutes of wall time on 8 cores. The whole sign-off therefore needs
-about 900 CPU minutes against the budget of 200, and the modulator bench
-breaks the limit of 30 for one simulation (design notes 7.4 and 7.5).
+The sign-off does not meet its CPU budget. In run G each command bench
+printed its CPU minutes: the modulator 65.2, 70.3 and 63.5 at tt, ss_cold and
+ff_hot, a first-stage sample 19.3 to 24.6, ota_step 9.3 to 9.5 a corner with the
+fingers merged and 17.7 to 18.4 on the drawn stage's own extraction, and
+ota_loop 2.2 to 3.5. Run G took 616 CPU minutes of user time and
+84.7 minutes of wall time on 8 cores, against the budget of 200 CPU
+minutes, and the modulator and first-stage benches break the limit of 30
+for one simulation (design notes 7.4 to 7.6).
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
-cell wired to the wrong gate node) is caught by row bias_start in run 2.
-The layout fault trim_unit_bit_line (the via of one bit-3 unit of the Q
-rail's Cs trim on the bit-2 lane, a slip that reaches both sides of the Q
-rail because cap1 is placed twice) made LVS of the drawn stage fail in a
-trial run with `--only lvs` on commit db25808.
+cell wired to the wrong gate node) is caught by row bias_start in runs 2
+and G. The layout fault trim_unit_bit_line (the via of one bit-3 unit of
+the Q rail's Cs trim on the bit-2 lane, a slip that reaches both sides of
+the Q rail because cap1 is placed twice) makes LVS of the drawn stage
+fail, and the faults check of signoff/stage1.toml passed on it in runs C,
+D and G.
 
 The spectrum below is that of the 512-point record of run M at tt (commit
 1b22f35, schematic), with a Blackman-Harris window. The notch of the
