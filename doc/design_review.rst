@@ -212,7 +212,10 @@ that reading.
        to 124 CPU-minutes a corner, and since commit 793c7a8 it runs at
        reltol 2e-3 and trtol 14 with its 1 ns maximum step, which took 67
        to 73 (design note 7.6). The loop bench holds its transients in a
-       deck of their own since commit d0776bd.
+       deck of their own since commit d0776bd, and fs runs at trtol 14
+       since commit 13c133c at a cost to its supply figure (design note
+       7.6). The CI run of commit c438e0a took 616 CPU-minutes and 84.7
+       minutes of wall time on 8 cores.
      - cpu_minutes printed by every command bench. Not met: the budget of
        200 CPU-minutes and the 30 CPU-minute limit per simulation.
    * - S5
