@@ -642,6 +642,15 @@ except ota_step.
      - 21.0 ns
      - 18.0 ns
      - 17.2 ns
+   * - ota_step, settling, with the CMFB of note 9.9
+     - 16.5 ns
+     - 21.9 ns
+     - 19.2 ns
+     - 16.2 ns
+     - 19.9 ns
+     - 21.2 ns
+     - 18.1 ns
+     - 17.2 ns
 
 One case missed a row. At ss 1.62 V 85 C the common-mode loop of ota1 in
 its sampling phase keeps 43.2 degrees against the 45 degrees of cmfb_pm,
@@ -661,7 +670,9 @@ KLU solver, and the bench read no crossover. The AC deck now uses the
 default solver, with which the same case converges (the row above, rerun
 on commit 957ec22), and the bench fails any deck whose operating
 point falls back (hoaquad/benches/run.py, with a test). The ota_step cases
-were not rerun after the change.
+were run again as well (`make crossed CROSSED_BENCHES=ota_step`, commit
+cc647af, schematic) and settle in 16.2 to 21.9 ns, each in 4.9 to 5.8 CPU
+minutes.
 
 The two cases that failed on the earlier amplifier (ota_step at ss 1.98 V
 -40 C, 30.1 ns, and at ss 1.62 V -40 C with low res and cap, 37.6 ns, run
