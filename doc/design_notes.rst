@@ -668,8 +668,9 @@ that run the AC deck's operating point at ss 1.98 V -40 C fell back to
 ngspice's transient op after its gmin and source stepping failed with the
 KLU solver, and the bench read no crossover. The AC deck now uses the
 default solver, with which the same case converges (the row above, rerun
-on commit 957ec22), and the bench fails any deck whose operating
-point falls back (hoaquad/benches/run.py, with a test). The ota_step cases
+on commit 957ec22), and every command bench now fails a deck whose
+operating point falls back (hoaquad/benches/run.py, with a test; none of
+the 30 decks of CI run G fell back). The ota_step cases
 were run again as well (`make crossed CROSSED_BENCHES=ota_step`, commit
 cc647af, schematic) and settle in 16.2 to 21.9 ns, each in 4.9 to 5.8 CPU
 minutes.

@@ -171,7 +171,7 @@ def test_mod_plot_writes_a_picture(tmp_path, loop_bits):
     assert (tmp_path / "spectrum.png").read_bytes()[:4] == b"\x89PNG"
 
 
-# Operating point of the loop bench's AC deck
+# Operating point of every command-bench deck
 CONVERGED = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
 Note: Starting true gmin stepping

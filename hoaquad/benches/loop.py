@@ -6,7 +6,7 @@
 # deck, so the eighteen static AC fixtures stay out of the transient deck,
 # which holds only the step fixture and the clocked one.
 
-from hoaquad.benches.run import command, measures, report, require_dc_solution, simulate
+from hoaquad.benches.run import command, measures, report, simulate
 
 FIXTURES = "benches/ota_loop_fixtures.sp"
 
@@ -21,9 +21,7 @@ def main():
     # gmin and source stepping all failed at ss 1.98 V -40 C (crossed
     # corners), and with the default solver it converges, so it keeps that.
     _, _, ac = simulate("loop_ac", "hoaquad amplifier loops, AC", (FIXTURES, "benches/ota_loop.sp"), "", klu=False)
-    require_dc_solution(ac, "ota_loop AC deck")
     _, _, tran = simulate("loop_tran", "hoaquad amplifier loops, transient", (FIXTURES, "benches/ota_loop_tran.sp"), "")
-    require_dc_solution(tran, "ota_loop transient deck")
     report(measures(ac, AC_FIGURES) | measures(tran, TRAN_FIGURES))
 
 

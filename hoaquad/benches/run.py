@@ -71,6 +71,7 @@ def ngspice(folder, name, text):
     failures = FAILURES.findall(log)
     if done.returncode != 0 or failures:
         raise SimulationError(f"ngspice failed on {path}: {failures[:2] or done.returncode}")
+    require_dc_solution(log, str(path))
     return log
 
 
