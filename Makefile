@@ -50,8 +50,9 @@ signoff: setup netlists layout pex
 
 check: test signoff
 
-# Main job: the whole modulator at the typical corner, with its spectrum plot
-mod: setup netlists
+# Main job: the whole modulator at the typical corner, with its spectrum plot.
+# It simulates the drawn stage, so the layout and its extraction come first.
+mod: setup netlists layout pex
 	$(SIGNOFF) sim signoff/hoaquad.toml mod --corner tt
 	$(PYTHON) -m hoaquad.benches.mod --plot build/signoff/hoaquad.sim.mod/spec/mod/tt build/mod_spectrum.png
 
