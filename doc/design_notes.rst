@@ -881,3 +881,68 @@ before) and stage1_settle 18.16, 30.52 and 13.80 ns on Magic's separate
 fingers (18.16, 30.40 and 13.94 ns before), both from the CI run of commit
 381366e (run D), so both rows still miss at ss_cold.
 
+
+10. Open rows at the close of the corners
+=========================================
+
+The corners, the mismatch samples and the crossed corners were closed with
+the rows below still missed. Each is listed in signoff/pending, and the
+table gives the attempts recorded so far with the best figure of the
+present circuits. The figures are from CI run G (commit c438e0a, extracted
+stage) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 40 16
+
+   * - Row
+     - Best figure, present circuits
+     - Attempts recorded
+     - Next step
+   * - ota_settle
+     - 30.26 ns at ss_cold, fingers merged (27.1 ns on the schematic,
+       29.94 ns on the extraction before the trim units moved, run E)
+     - 1. faster level-shift refresh (notes 5.9 and 5.12), 2. Miller
+       capacitor cut to 0.75 pF (note 5.14), 3. shorter plate bars and
+       lighter summing nodes (note 9.2), and the CMFB change of note 9.9
+     - the reading from the ph2 edge to a settled final value
+   * - stage1_settle
+     - 30.52 ns at ss_cold, Magic's separate fingers, and held open while
+       cells of its bench are undrawn
+     - the same three as ota_settle (notes 9.2 and 9.9)
+     - the same reading, a bench of drawn cells only
+   * - mod_swing
+     - 0.609 V at ss_cold (0.457 V at ss_cold in run C at the default
+       time steps)
+     - none aimed at the swing yet (the time steps of note 7.6 moved the
+       peak by about 0.1 V)
+     - k1 of 0.25 with Ci, Cd, Cc and Cg2 raised (plan, section 9)
+   * - fs_image
+     - every measured sample meets 40 dB (40.92 dB at ff_hot), two of 15
+       refused by the premise check
+     - 1. stimulus started after the recovery (note 5.13), 2. reltol 3e-4
+       (note 5.15), 3. image read through a Hann window (note 5.16)
+     - the default truncation tolerance, then the shields of the drawn
+       stage
+   * - fs_psrr
+     - every measured sample meets 34 dB (41.7 dB at ss_cold), the same
+       two samples refused
+     - the same three as fs_image
+     - the one-rail reference and the default truncation tolerance
+   * - swing_margin
+     - 0.609 V against the 0.51 V that keeps 15 % of margin
+     - none
+     - as mod_swing
+   * - fs_time_steps
+     - supply figures moved by up to 8.3 dB at trtol 14
+     - trtol 14 taken for the CI time (note 7.6)
+     - the default truncation tolerance on the stage alone
+   * - cpu_budget
+     - 616 CPU minutes against 200
+     - 1. looser modulator tolerances (notes 7.1 and 7.6), 2. the
+       next-stage load as its sampling network only (note 7.3), 3. merged
+       extracted fingers (note 9.5), and trtol 14 on bench fs (note 7.6)
+     - the first-stage benches on the stage alone
+
+No row in the table has been shown out of reach. Each stays open, and none
+may stand at a release.
