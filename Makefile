@@ -74,7 +74,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: netlists
 	@mkdir -p build/layout
-	@for script in swtg trims rail1 cap1 sc1 ota1 stage1; do \
+	@for script in swtg trims rail1 cap1 sc1 ota1 stage1 bias; do \
 	    $(MAGIC) layout/$$script.tcl > build/layout/$$script.build.log 2>&1 || exit 1; \
 	done
 
