@@ -29,9 +29,9 @@ set gap        0.3      ;# ring to ring in a row
 set channel    0.6      ;# start-up rings to pfet rings
 set ring_li    0.17
 
-# Rows, left to right: device, finger width, left and right stripe, gate.
-# Each half of a row is the mirror of the other, and the dummies are tied
-# off at the row ends.
+# Rows, left to right: device, finger width, nets of the left and right
+# stripe and of the gate. The matched devices sit mirror-symmetric about
+# M3 and about the pair M1 M2, with a tied-off dummy at each end.
 set prow [list \
     DP1 $out_w  vdda vdda vdda \
     M8  $out_w  vdda ib1  pb   \
@@ -238,14 +238,15 @@ proc dummy {name side} {
 # Placement
 # ======================================================================
 
-# R1 along the bottom, the upper side of its ring in the vss rail
+# R1 along the bottom, the upper side of its ring in the vss rail. The
+# kit draws res_high_po only at 0.35 to 5.73 um in five steps, so R1 keeps
+# the schematic's 1 um through the 0.69 um generator with its limits opened.
 kit R1 sky130_fd_pr__res_high_po_0p69 [list w $res_w l $res_l wmin 0.35 wmax 5.73 \
     viagl 100 viagr 100] 0 c 0.3 b 1
 set yN [R [expr {[ring R1 t] + $ring_li + 0.4}]]
 
 # Start-up pair M13 under M12 at the right end of the nfet row
-set pfull [list viagt 0 viagb 0 viagl 0 viagr 100]
-mos M13 pfet_01v8 $pull_w $pull_l [expr {[ring R1 r] - 0.6}] r [expr {$yN + 0.6}] b {*}$pfull
+mos M13 pfet_01v8 $pull_w $pull_l [expr {[ring R1 r] - 0.6}] r [expr {$yN + 0.6}] b viagr 100
 set xs [ring M13 l]
 mos M12 pfet_01v8 $pull_w $pull_l $xs l [expr {[ring M13 t] + $ring_li + $gap}] b \
     topc 0 viagt 100
@@ -274,15 +275,15 @@ delete
 dict unset dev probe
 set pitch [R [expr {$pw + $ring_li + $gap}]]
 set yP [R [expr {$yPb + $ph / 2.0}]]
-set k 0
+set k [expr {-([llength $prow] / 5 - 1) / 2.0}]
 foreach {name w a b g} $prow {
-    set x [R [expr {($k - 3.5) * $pitch}]]
+    set x [R [expr {$k * $pitch}]]
     if {[string match DP* $name]} {
         mos $name pfet_01v8 $w $mirror_l $x c $yP c topc 1 botc 0 viagt 100 viagb 100
     } else {
         mos $name pfet_01v8 $w $mirror_l $x c $yP c topc 0 botc 1 viagt 100
     }
-    incr k
+    set k [expr {$k + 1}]
 }
 set yPt [ring M8 t]
 
@@ -295,8 +296,8 @@ set xr [expr {[ring R1 r] + 0.115}]
 shape metal1 $xl [expr {[ring R1 t] - 0.115}] $xr [expr {$yN + 0.115}]
 shape metal1 [ring DP1 l] [expr {$yPt - 0.115}] [ring DP2 r] [expr {$yPt + 0.385}]
 
-# M12 and M13 share their n-well with the pfet row, and M12's ring
-# reaches vdda through the dummy above it
+# M12 and M13 share their n-well with the pfet row. M12's ring reaches
+# vdda through the dummy above it, and M13's through the right side of M12's
 lassign [D M12 ring] l2 - r2 t2
 shape nwell [expr {$l2 - 0.265}] [expr {$t2 + 0.2}] [expr {$r2 + 0.265}] [expr {$yPb - 0.2}]
 shape metal1 [expr {[ring DP2 l] + 0.8}] $t2 [expr {[ring DP2 r] - 0.8}] [ring DP2 b]
