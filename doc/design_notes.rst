@@ -881,3 +881,88 @@ before) and stage1_settle 18.16, 30.52 and 13.80 ns on Magic's separate
 fingers (18.16, 30.40 and 13.94 ns before), both from the CI run of commit
 381366e (run D), so both rows still miss at ss_cold.
 
+
+9.10 Drawn bias cell
+--------------------
+
+The bias cell is drawn by layout/bias.tcl in three rows and measures
+48.39 um by 26.72 um (1293 um2). The six pfets of the mirror, all 4 um
+long, stand in one row on a common centre line in the order M8, M9, M1,
+M2, M10, M11, with a tied-off dummy of the output size at each end. The
+core pair sits in the middle and the outputs pair off about it, so the
+centroid of the outputs is that of the core pair. Below it the nfets of
+the beta multiplier follow the order M4, M5, M3, M6, M7 between two
+dummies, which puts the unit device M3 at the centroid of its four K
+units. M14 and M15 and the stacked start-up pfets M12 and M13 complete
+that row on the right. R1 runs along the bottom edge, with the nfet row
+between it and the mirrors. Every transistor keeps the W, L and single
+finger of the schematic, each in its own kit guard ring, and the four
+dummies are dropped by LVS as shorted devices.
+
+The kit's generator draws res_high_po only at five widths from 0.35 to
+5.73 um, and R1 is 1 um wide. It is drawn with the 0.69 um generator and
+its width limits opened. Both DRC decks accept it, and Magic extracts a
+plain res_high_po of w = 1 and l = 42.3, which is the schematic's device.
+Note that the kit characterises this resistor at its five widths only.
+
+The models configuration simulates the sign-off's own extraction of the
+cell, which holds every transistor as drawn. Bench startup gives the
+figures below on it and on the schematic (commit 9b99f27, `signoff sim
+signoff/hoaquad.toml startup --corner tt,ss_cold,ff_hot`, with and
+without `--schematic`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ratio (bias_start), extracted / schematic
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - ibias_ua, extracted / schematic
+     - 9.977 / 9.952
+     - 6.884 / 6.870
+     - 13.907 / 13.866
+   * - iout_change_pct, extracted / schematic
+     - 0.302 / 0.302
+     - 0.365 / 0.365
+     - 0.263 / 0.263
+
+Bench ota_loop at tt, with ota1 and bias both extracted, reads ota_pm
+73.6, ota2_pm 95.1 and cmfb_pm 50.1 degrees and an output-stage headroom
+of 435 mV (commit 9b99f27), the figures of note 9.9 at tt.
+
+Three failures were met on the way.
+
+1. Ring contacts at the generator's corners. Magic's full rule deck
+   reported contact spacing and width errors and metal1 notches at the
+   corners of M12's ring, which carried metal on its top and right
+   sides, and of R1's ring, which carried it on all four. The generator
+   places the contacts of two adjacent sides without regard to each
+   other. Each ring now carries metal on opposite sides only (R1 on its
+   two long sides), and a metal1 strap outside the right side of M12's
+   ring ties M13's ring to M12's.
+
+2. N-well gap. The well drawn between the start-up pair and the mirror
+   row first covered only part of M12's well, which left a 0.24 um gap to
+   the mirror row's well against the 1.27 um spacing of rule nwell.2a.
+   The bridge now spans the whole width of M12's well.
+
+3. Planted fault out of reach. The fault startup_kick_gate patched the
+   schematic alone. Once bench startup simulated the extraction, a trial
+   with the patch applied (commit c5df16c) read bias_start 1 at tt,
+   because the drawn cell
+   still had the kick gate on su and `signoff sim` simulates a drawn cell
+   without matching it to its schematic. The patch now makes the same
+   slip in layout/bias.tcl and the fault builds the layout too. With
+   both, the faulted cell still passes LVS and bias_start reads 3.97e-7,
+   6.87e-7 and 3.36e-7 at tt, ss_cold and ff_hot (trial on a copy of the
+   tree at commit 9b99f27).
+
+Magic exits with status 0 even when the script stops on a Tcl error, so
+such an error shows only in build/layout/bias.build.log. The script
+deletes bias.mag before it draws, which leaves a failed build without a
+layout, and the sign-off then fails on the missing file.
