@@ -69,14 +69,16 @@ crossed: setup netlists
 	    cat build/crossed/$$bench.log; \
 	done; exit $$status
 
-# Drawn first stage, written to build/layout. Its DRC, LVS and extraction
-# belong to the sign-off (signoff/stage1.toml).
+# Drawn first stage and bias cell, written to build/layout. Their DRC, LVS
+# and extraction belong to the sign-off (signoff/stage1.toml). Magic exits 0
+# when a script stops on a Tcl error, so each log is searched for one.
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: netlists
 	@mkdir -p build/layout
 	@for script in swtg trims rail1 cap1 sc1 ota1 stage1 bias; do \
 	    $(MAGIC) layout/$$script.tcl > build/layout/$$script.build.log 2>&1 || exit 1; \
+	    ! grep -H '^Error parsing' build/layout/$$script.build.log || exit 1; \
 	done
 
 # Netlists of the drawn cells that the modulator benches simulate: the
