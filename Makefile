@@ -52,9 +52,13 @@ check: test signoff
 
 # Main job: the whole modulator at the typical corner, with its spectrum plot.
 # It simulates the drawn stage, so the layout and its extraction come first.
+# signoff sim also judges the bench's rows and exits non-zero while one has
+# no figure (model_agree until the model is built), so the plot is drawn
+# from the run's record first and the exit status is kept.
 mod: setup netlists layout pex
-	$(SIGNOFF) sim signoff/hoaquad.toml mod --corner tt
-	$(PYTHON) -m hoaquad.benches.mod --plot build/signoff/hoaquad.sim.mod/spec/mod/tt build/mod_spectrum.png
+	@$(SIGNOFF) sim signoff/hoaquad.toml mod --corner tt; status=$$?; \
+	$(PYTHON) -m hoaquad.benches.mod --plot build/signoff/hoaquad.sim.mod/spec/mod/tt build/mod_spectrum.png \
+	    && echo "spectrum plot in build/mod_spectrum.png" && exit $$status
 
 # Crossed corners of the block benches, outside CI. Every corner of a bench
 # goes in one call, because two calls of one bench share one run folder.
