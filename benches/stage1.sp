@@ -40,18 +40,20 @@ rdi    sdi   di 1k
 rdq    sdq   dq 1k
 
 * ----------------------------------------------------------------------
-* Complex inputs: the image tone at +3.25 MHz and the 4.55 MHz tone,
-* both positive sequence (I = cos, Q = sin), amplitudes per rail. I
-* starts a quarter period ahead of tstim so that it is a cosine from there.
+* Inputs: the image tone at +3.25 MHz, positive sequence (I = cos,
+* Q = sin), and the 4.55 MHz reference, a real tone on I alone.
+* Amplitudes are differential, per rail.
 * ----------------------------------------------------------------------
+* The image tone on I starts a quarter period ahead of tstim, so that it
+* is a cosine from there. The reference starts at tstim as the ripple does.
 vip1   sip   sip2 sin(0 {amp_img/2} {fimage} {tstim-0.25/fimage} 0 0)
-vip2   sip2  0    sin({vcm} {amp_diff/2} {fripple} {tstim-0.25/fripple} 0 0)
+vip2   sip2  0    sin({vcm} {amp_diff/2} {fripple} {tstim} 0 0)
 vin1   sin_  sin2 sin(0 {-amp_img/2} {fimage} {tstim-0.25/fimage} 0 0)
-vin2   sin2  0    sin({vcm} {-amp_diff/2} {fripple} {tstim-0.25/fripple} 0 0)
+vin2   sin2  0    sin({vcm} {-amp_diff/2} {fripple} {tstim} 0 0)
 vqp1   sqp   sqp2 sin(0 {amp_img/2} {fimage} {tstim} 0 0)
-vqp2   sqp2  0    sin({vcm} {amp_diff/2} {fripple} {tstim} 0 0)
+vqp2   sqp2  0    {vcm}
 vqn1   sqn   sqn2 sin(0 {-amp_img/2} {fimage} {tstim} 0 0)
-vqn2   sqn2  0    sin({vcm} {-amp_diff/2} {fripple} {tstim} 0 0)
+vqn2   sqn2  0    {vcm}
 rip    sip   inip 1k
 rin    sin_  inin 1k
 rqp    sqp   inqp 1k

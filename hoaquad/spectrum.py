@@ -167,14 +167,25 @@ def image_db(on, off, bin, window="boxcar"):
     return _decibels(wanted, image, "image ratio")
 
 
+def output_amplitude(x, bin):
+    """Differential amplitude of both rails at the frequency of bin.
+
+    The root sum of squares of the I and Q amplitudes, read from both
+    sequences: a real tone of amplitude a on one rail gives a, a complex
+    tone of amplitude a gives a times the square root of 2.
+    """
+    positive, negative = sequences(x, bin)
+    return float(np.sqrt(2 * (abs(positive) ** 2 + abs(negative) ** 2)))
+
+
 def rejection_db(wanted_on, wanted_off, unwanted_on, unwanted_off, bin):
     """Output for the wanted stimulus over output for the unwanted one, in dB.
 
-    Each output is the root sum of squares of both sequences at bin, taken
-    from its own on - off difference.
+    Each output is the amplitude of both rails at bin, taken from its own
+    on - off difference.
     """
-    wanted = np.hypot(*map(abs, sequences(difference(wanted_on, wanted_off), bin)))
-    unwanted = np.hypot(*map(abs, sequences(difference(unwanted_on, unwanted_off), bin)))
+    wanted = output_amplitude(difference(wanted_on, wanted_off), bin)
+    unwanted = output_amplitude(difference(unwanted_on, unwanted_off), bin)
     return _decibels(wanted, unwanted, "rejection")
 
 

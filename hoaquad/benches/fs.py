@@ -2,11 +2,13 @@
 # fs.py  First-stage bench: image and supply rejection
 # ----------------------------------------------------------------------
 
+import argparse
 from pathlib import Path
 
 from hoaquad.benches.run import PERIOD, START, command, report, simulate
 from hoaquad.ngspice import clock_instants, read_wrdata, sample
-from hoaquad.spectrum import complex_record, image_db, natural_mode_ratio, rejection_db
+from hoaquad.spectrum import (complex_record, difference, image_db, natural_mode_ratio, output_amplitude,
+                              rejection_db)
 
 SETTLING    = 8
 RECORD      = 40
@@ -21,16 +23,10 @@ NATURAL_LIMIT = 1.5
 
 # The supply output is about 0.1 mV beside a ring of about 200 mV, and at the
 # default reltol the ring alone differs by 2 to 5 mV between runs. All three
-# runs of a sample therefore use the same tighter tolerance.
+# runs of a sample therefore use the same tighter reltol, at the default
+# trtol: trtol 14 moved the supply rejection by up to 8.3 dB at tt.
 RELTOL = 3e-4
-
-# The truncation-error bound is loosened (trtol 14 against the default 7),
-# which keeps the Newton tolerance and takes a third off each run. This is a
-# trade against accuracy that design note 7.6 records: at tt the image
-# ratios moved by at most 0.41 dB, but the supply rejection by up to 8.3 dB,
-# more than the 0.5 dB a tolerance change may move a first-stage figure;
-# without it the sign-off overruns the 120 minutes of CI.
-TRTOL = 14
+TRTOL  = 7
 
 # The stimulus also excites the stage's own pole, which the cap corners move
 # by about 0.03 bin. Through a rectangular window that ring leaks into the
@@ -38,8 +34,9 @@ TRTOL = 14
 # clear of the 4.55 MHz tone four bins away.
 IMAGE_WINDOW = "hann"
 
-# Stimulus of each run; every run starts from the same reset. The image tone
-# and the 4.55 MHz input tone share one run, since they fall on other bins.
+# Stimulus of each run; every run starts from the same reset. The input run
+# carries the image tone and the 4.55 MHz reference, a real differential tone
+# on I alone, since they fall on other bins.
 RUNS = {
     "off":    {"amp_img": 0,    "amp_diff": 0,    "amp_vdd": 0},
     "input":  {"amp_img": 0.05, "amp_diff": 0.02, "amp_vdd": 0},
@@ -53,11 +50,11 @@ def first_sample():
     return START + SETTLING * PERIOD + PERIOD / 4
 
 
-def control():
+def control(scale=1.0):
     begin = first_sample() - PERIOD / 4
     end = first_sample() + (RECORD - 1) * PERIOD + PERIOD / 8
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
-    lines = [f".save {nodes}", f".options reltol={RELTOL} trtol={TRTOL}", ".control", "set wr_vecnames", "set wr_singlescale"]
+    lines = [f".save {nodes}", f".options reltol={RELTOL * scale:g} trtol={TRTOL * scale:g}", ".control", "set wr_vecnames", "set wr_singlescale"]
     for name, stimulus in RUNS.items():
         lines += [f"alterparam {key}={value}" for key, value in stimulus.items()]
         lines += ["reset", f"tran {PERIOD / 4:.6e} {end:.6e} {begin:.6e}", f"linearize {nodes}",
@@ -84,15 +81,22 @@ def figures(folder):
             raise ValueError(f"the {name} run rings at 4.875 MHz {ratio:.2f} times as strongly as its stimulus "
                              f"explains (at most {NATURAL_LIMIT}), so the stage is not linear from its start")
 
+    reference = output_amplitude(difference(runs["input"], runs["off"]), RIPPLE_BIN)
+    supply = output_amplitude(difference(runs["supply"], runs["off"]), RIPPLE_BIN)
     return {
         "image_db": image_db(runs["input"], runs["off"], IMAGE_BIN, window=IMAGE_WINDOW),
         "psrr_db": rejection_db(runs["input"], runs["off"], runs["supply"], runs["off"], RIPPLE_BIN),
+        "reference_mv": 1e3 * reference,
+        "supply_mv": 1e3 * supply,
         **{f"natural_{name}": ratio for name, ratio in ratios.items()},
     }
 
 
 def main():
-    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control())
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--half-tolerance", action="store_true", help="reltol and trtol halved, for the recorded rerun")
+    scale = 0.5 if parser.parse_args().half_tolerance else 1.0
+    folder, _, _ = simulate("fs", "hoaquad first stage, image and supply", CIRCUIT, control(scale))
     report(figures(folder))
 
 
