@@ -94,6 +94,10 @@ def test_mod_fails_without_its_data(tmp_path, loop_bits):
 
 
 # first stage
+# Reference output: 4 mV positive and 1 mV negative sequence at 4.55 MHz
+REFERENCE = (0.004, 0.001)
+
+
 def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0, ring_amplitude=0.3):
     """Outputs of a stage at the record instants, with a large shared ring."""
     count = fs.SETTLING + fs.RECORD
@@ -102,7 +106,9 @@ def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0, ring_amplitude=
     image = 0
     if image_ratio is not None:
         image = 0.01 * (numpy.exp(2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index) + image_ratio * numpy.exp(-2j * numpy.pi * fs.IMAGE_BIN / fs.RECORD * index))
-    ripple = wanted * 0.004 * numpy.exp(2j * numpy.pi * fs.RIPPLE_BIN / fs.RECORD * index) + supply * numpy.cos(2 * numpy.pi * fs.RIPPLE_BIN / fs.RECORD * index)
+    phase = 2 * numpy.pi * fs.RIPPLE_BIN / fs.RECORD * index
+    reference = REFERENCE[0] * numpy.exp(1j * (phase + 0.3)) + REFERENCE[1] * numpy.exp(-1j * (phase - 0.8))
+    ripple = wanted * reference + supply * numpy.cos(phase)
     return (ringing + image + ripple)[fs.SETTLING:]
 
 
@@ -114,55 +120,97 @@ def fs_file(folder, name, record):
                                              "v(q1p)": 0.9 + padded.imag / 2, "v(q1n)": 0.9 - padded.imag / 2})
 
 
+def fs_runs(folder, wanted=1.0, supply=0.0004, input_ring=0.3, supply_ring=0.3):
+    fs_file(folder, "off", stage_record(None, wanted=0))
+    fs_file(folder, "input", stage_record(1e-3, wanted=wanted, ring_amplitude=input_ring))
+    fs_file(folder, "supply", stage_record(None, wanted=0, supply=supply, ring_amplitude=supply_ring))
+
+
+# both rails at 4.55 MHz: sqrt(2 (4^2 + 1^2)) mV, against 0.4 mV on I alone
+REFERENCE_MV = numpy.sqrt(2 * (4 ** 2 + 1 ** 2))
+PSRR_DB = 20 * numpy.log10(REFERENCE_MV / 0.4)
+
+
 def test_fs_figures_known_answer(tmp_path):
-    # image 1e-3 (60 dB) under a ring 30 times the tone; supply gives 0.4 mV of a real tone
-    fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3))
-    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    # image 1e-3 (60 dB) under a ring 30 times the tone
+    fs_runs(tmp_path)
     values = fs.figures(tmp_path)
     assert values["image_db"] == pytest.approx(60.0, abs=0.1)
-    # a real tone of amplitude a has a / 2 in each sequence: 4 mV over 0.4 mV / sqrt(2)
-    assert values["psrr_db"] == pytest.approx(20 * numpy.log10(0.004 / (0.0004 / numpy.sqrt(2))), abs=0.05)
+    assert values["reference_mv"] == pytest.approx(REFERENCE_MV, rel=1e-6)
+    assert values["supply_mv"] == pytest.approx(0.4, rel=1e-6)
+    assert values["psrr_db"] == pytest.approx(PSRR_DB, abs=1e-4)
+
+
+def test_fs_reads_twice_the_reference(tmp_path):
+    fs_runs(tmp_path, wanted=2.0)
+    assert fs.figures(tmp_path)["psrr_db"] == pytest.approx(PSRR_DB + 6.0206, abs=1e-3)
 
 
 def test_fs_supply_and_input_are_not_swapped(tmp_path):
+    # the supply run carries the reference output and the input run the ripple output
     fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3))
-    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.04))
-    assert fs.figures(tmp_path)["psrr_db"] < 0
+    fs_file(tmp_path, "input", stage_record(1e-3, wanted=0, supply=0.0004))
+    fs_file(tmp_path, "supply", stage_record(None))
+    assert fs.figures(tmp_path)["psrr_db"] == pytest.approx(-PSRR_DB, abs=1e-4)
 
 
 def test_fs_refuses_a_ring_that_changes_with_the_input(tmp_path):
-    # the input run rings 0.1 V less than the off run, against 14 mV of stimulus output
-    fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3, ring_amplitude=0.2))
-    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    # the input run rings 0.1 V less than the off run, against 15 mV of stimulus output
+    fs_runs(tmp_path, input_ring=0.2)
     with pytest.raises(ValueError, match="input run rings"):
         fs.figures(tmp_path)
 
 
 def test_fs_refuses_a_ring_that_changes_with_the_supply(tmp_path):
-    fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3))
-    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004, ring_amplitude=0.31))
+    fs_runs(tmp_path, supply_ring=0.31)
     with pytest.raises(ValueError, match="supply run rings"):
         fs.figures(tmp_path)
 
 
+def test_fs_premise_counts_both_sequences_of_the_reference(tmp_path):
+    # 18 mV more ring against 10 mV at 3.25 MHz and 4 + 1 mV at 4.55 MHz reads
+    # 1.2; without the negative sequence of the reference it would be 1.29
+    fs_runs(tmp_path)
+    ring = 0.018 * numpy.exp(2j * numpy.pi * fs.NATURAL_BIN / fs.RECORD * numpy.arange(fs.RECORD))
+    fs_file(tmp_path, "input", stage_record(1e-3) + ring)
+    values = fs.figures(tmp_path)
+    assert values["natural_input"] == pytest.approx(0.018 / (0.01 + 1e-5 + 0.005), rel=1e-6)
+
+
 def test_fs_prints_the_ring_ratios(tmp_path):
-    fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3))
-    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004))
+    fs_runs(tmp_path)
     values = fs.figures(tmp_path)
     assert values["natural_input"] < 1e-6
     assert values["natural_supply"] < 1e-6
 
 
 def test_fs_fails_on_a_missing_run(tmp_path):
-    fs_file(tmp_path, "off", stage_record(None, wanted=0))
-    fs_file(tmp_path, "input", stage_record(1e-3))
+    fs_runs(tmp_path)
+    (tmp_path / "fs_supply.txt").unlink()
     with pytest.raises(FileNotFoundError):
         fs.figures(tmp_path)
+
+
+def test_fs_fails_on_a_garbled_run(tmp_path):
+    fs_runs(tmp_path)
+    lines = (tmp_path / "fs_supply.txt").read_text().split("\n")
+    lines[5] = lines[5].replace("e-01", "e-0x", 1)
+    (tmp_path / "fs_supply.txt").write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="not a number"):
+        fs.figures(tmp_path)
+
+
+def test_fs_fails_on_a_missing_output(tmp_path):
+    fs_runs(tmp_path)
+    text = (tmp_path / "fs_input.txt").read_text()
+    (tmp_path / "fs_input.txt").write_text(text.replace("v(q1n)", "v(q2n)", 1))
+    with pytest.raises(ValueError, match="holds no q1n"):
+        fs.figures(tmp_path)
+
+
+def test_fs_tolerance_is_halved_for_the_rerun():
+    assert ".options reltol=0.0003 trtol=7\n" in fs.control()
+    assert ".options reltol=0.00015 trtol=3.5\n" in fs.control(0.5)
 
 
 def test_mod_plot_writes_a_picture(tmp_path, loop_bits):

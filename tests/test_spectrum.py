@@ -11,6 +11,7 @@ from hoaquad.spectrum import (
     difference,
     image_db,
     natural_mode_ratio,
+    output_amplitude,
     rejection_db,
     sequences,
     sndr_db,
@@ -149,6 +150,42 @@ def test_rejection_in_both_orders():
     assert rejection_db(small, zero, large, zero, SIGNAL_BIN) == pytest.approx(-40.0, abs=0.01)
 
 
+def test_one_rail_tone_has_both_sequences():
+    # 20 mV on I alone: 10 mV in each sequence, 20 mV of output
+    zero = np.zeros(RECORD)
+    on_i = complex_record(0.02 * np.cos(2 * np.pi * SIGNAL_BIN * n / RECORD + 0.4), zero)
+    positive, negative = sequences(on_i, SIGNAL_BIN)
+    assert abs(positive) == pytest.approx(0.01, rel=1e-9)
+    assert abs(negative) == pytest.approx(0.01, rel=1e-9)
+    assert output_amplitude(on_i, SIGNAL_BIN) == pytest.approx(0.02, rel=1e-9)
+
+    # The same tone on Q reads the same, a complex tone of 20 mV reads sqrt(2) more
+    on_q = complex_record(zero, 0.02 * np.sin(2 * np.pi * SIGNAL_BIN * n / RECORD))
+    assert output_amplitude(on_q, SIGNAL_BIN) == pytest.approx(0.02, rel=1e-9)
+    assert output_amplitude(tone(0.02, SIGNAL_BIN), SIGNAL_BIN) == pytest.approx(0.02 * np.sqrt(2), rel=1e-9)
+
+
+def test_one_rail_reference_against_the_supply():
+    # Reference output 4 mV and 1 mV in the two sequences, supply 0.1 mV on I
+    # and 0.05 mV on Q: sqrt(2 * 17) mV over sqrt(0.0125) mV
+    zero = np.zeros(RECORD)
+    reference = tone(0.004, SIGNAL_BIN, phase=0.3) + tone(0.001, -SIGNAL_BIN, phase=-1.1)
+    supply = complex_record(1e-4 * np.cos(2 * np.pi * SIGNAL_BIN * n / RECORD),
+                            5e-5 * np.sin(2 * np.pi * SIGNAL_BIN * n / RECORD + 0.2))
+    expected = 20 * np.log10(np.sqrt(2 * 17e-6) / np.sqrt(1.25e-8))
+    assert rejection_db(reference, zero, supply, zero, SIGNAL_BIN) == pytest.approx(expected, abs=1e-6)
+
+    # Twice the reference reads 6.02 dB more, and the two swapped read negative
+    assert rejection_db(2 * reference, zero, supply, zero, SIGNAL_BIN) == pytest.approx(expected + 6.0206, abs=1e-3)
+    assert rejection_db(supply, zero, reference, zero, SIGNAL_BIN) == pytest.approx(-expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("record", [None, [], np.zeros((2, RECORD)), np.full(RECORD, np.nan), ["a"] * RECORD])
+def test_output_amplitude_refuses_a_bad_record(record):
+    with pytest.raises(ValueError):
+        output_amplitude(record, SIGNAL_BIN)
+
+
 def test_image_in_both_orders():
     # Positive above negative reads +20 dB, the reverse -20 dB
     zero = np.zeros(RECORD)
@@ -264,6 +301,15 @@ def test_natural_mode_ratio_known_answer():
     on = off + tone(3e-3, 15, 40) + tone(1e-3, 10, 40) + tone(0.5e-3, 14, 40) + tone(0.5e-3, -14, 40)
     assert natural_mode_ratio(on, off, 15, (10, 14)) == pytest.approx(1.5, rel=1e-9)
     assert natural_mode_ratio(off, on, 15, (10, 14)) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_natural_mode_counts_both_sequences_of_a_one_rail_tone():
+    # 2 mV at the pole over 1 mV and a 2 mV tone on I alone (1 mV a sequence);
+    # the positive sequence alone would give 1.0
+    k = np.arange(40)
+    off = tone(0.2, 15, 40)
+    on = off + tone(2e-3, 15, 40) + tone(1e-3, 10, 40) + complex_record(2e-3 * np.cos(2 * np.pi * 14 * k / 40), np.zeros(40))
+    assert natural_mode_ratio(on, off, 15, (10, 14)) == pytest.approx(2 / 3, rel=1e-9)
 
 
 def test_natural_mode_of_a_linear_start_stays_below_one():

@@ -64,7 +64,11 @@ def control(scale=1.0):
 
 
 def record(folder, name):
-    data = read_wrdata(Path(folder) / f"fs_{name}.txt", single_scale=True)
+    path = Path(folder) / f"fs_{name}.txt"
+    data = read_wrdata(path, single_scale=True)
+    missing = [node for node in OUTPUTS if f"v({node})" not in data]
+    if missing:
+        raise ValueError(f"{path} holds no {', '.join(missing)}")
     instants = clock_instants(first_sample(), PERIOD, RECORD)
     value = {node: sample(data["time"], data[f"v({node})"], instants) for node in OUTPUTS}
     return complex_record(value["i1p"] - value["i1n"], value["q1p"] - value["q1n"])
