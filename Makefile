@@ -9,7 +9,7 @@ NETLIST  := build/netlist
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all setup netlists test signoff check mod crossed layout pex layout_png clean
+.PHONY: all setup netlists test signoff check mod crossed fs_tolerance layout pex layout_png clean
 
 all: netlists
 
@@ -67,6 +67,17 @@ crossed: setup netlists
 	        --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || status=1; \
 	    cat build/crossed/$$bench.log; \
 	done; exit $$status
+
+# Bench fs at half its time-step tolerance, outside CI, to check the worst
+# sample of a corner against the sign-off. Sample k is the last of
+# FS_SAMPLES=k (at least 2), because samples are seeded by their number;
+# FS_SAMPLES=0 runs the circuit without mismatch.
+FS_CORNERS ?= tt
+FS_SAMPLES ?= 0
+
+fs_tolerance: setup netlists layout pex
+	$(SIGNOFF) sim signoff/tolerance/tolerance.toml fs --corner $(FS_CORNERS) --samples $(FS_SAMPLES) -j 2 \
+	    --out build/tolerance
 
 # Drawn first stage, written to build/layout. Its DRC, LVS and extraction
 # belong to the sign-off (signoff/stage1.toml).
