@@ -355,6 +355,63 @@ fs_image stays open only for the samples that the premise check refuses.
 The pole shift itself is a matter for the model, and plates with equal
 perimeter-to-area ratios would remove it.
 
+5.17 Supply-rejection reference
+-------------------------------
+
+The supply rejection compares the output for a 20 mV differential tone at
+4.55 MHz with the output for 20 mV on VDDA at the same frequency. Bench fs
+drove that reference as a positive-sequence complex tone, 20 mV on each
+rail, 0.33 MHz below the stage's complex pole. A tone on one rail splits
+into two sequences of half its amplitude, and only the positive one sees the
+gain of the pole, so the complex tone gave about twice the output that a
+single input gives. The reference is now a real 20 mV differential tone on
+I alone, started at the same instant as the ripple. Each output is the
+amplitude of both rails at 4.55 MHz, read from both sequences of its on/off
+difference, and the premise check counts both sequences of the reference.
+
+The former and the new reference were compared in one run of the extracted
+stage at tt without mismatch (commit b556df8, bench fs and a trial deck with
+the reference moved to Q or made complex). The off and supply runs of the
+two decks agreed to the last digit, and the supply output was 0.111 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Output, both rails (mV)
+     - Supply rejection (dB)
+     - Image ratio (dB)
+     - Ring ratio, input run
+   * - 20 mV on I (bench fs)
+     - 30.77
+     - 48.87
+     - 42.48
+     - 0.34
+   * - 20 mV on Q (trial)
+     - 31.45
+     - 49.06
+     - 42.44
+     - 0.55
+   * - complex, 20 mV a rail (former)
+     - 61.81
+     - 54.93
+     - 42.39
+     - 0.65
+
+The former reference overstated the supply rejection by 6.06 dB. The rail
+that carries the reference moves it by 0.19 dB, so the bench keeps I alone.
+Only tt was run. If the same offset holds at ss_cold, the lowest sample of
+CI run G (41.7 dB) reads about 35.7 dB against the row's 34 dB.
+
+With that margin the numerical error of note 7.6 matters, so bench fs is
+back at the default trtol of 7 with reltol 3e-4. The worst sample of each
+corner must agree within 0.5 dB with a rerun at half the tolerance (reltol
+1.5e-4, trtol 3.5). That rerun is made outside CI with make fs_tolerance
+(configuration signoff/tolerance/tolerance.toml). Mismatch sample k carries
+the fixed seed k, so it is reproduced as the last of FS_SAMPLES=k samples.
+The run above took 22.1 CPU minutes for its three transients, with five
+other simulations on the host.
+
 6. Capacitor ratios
 ===================
 
@@ -537,7 +594,8 @@ rule for fs_psrr is listed in signoff/pending as fs_time_steps. The
 supply rejection of this bench carries several dB of numerical error at
 any setting tried so far (note 5.15). In the tt trial every sample read
 53 dB or more at both settings against the row's 34 dB; at ss_cold run C
-read down to 42.5 dB.
+read down to 42.5 dB. With the one-rail reference of note 5.17 bench fs
+is back at trtol 7.
 
 Bench ota_loop ran its two transients on a deck that also held the
 eighteen static AC fixtures, and with the four common-mode fixtures of

@@ -23,8 +23,8 @@ NATURAL_LIMIT = 1.5
 
 # The supply output is about 0.1 mV beside a ring of about 200 mV, and at the
 # default reltol the ring alone differs by 2 to 5 mV between runs. All three
-# runs of a sample therefore use the same tighter reltol, at the default
-# trtol: trtol 14 moved the supply rejection by up to 8.3 dB at tt.
+# runs of a sample therefore use the same tighter reltol. trtol stays at its
+# default, because trtol 14 moved the supply rejection by up to 8.3 dB at tt.
 RELTOL = 3e-4
 TRTOL  = 7
 
