@@ -392,7 +392,7 @@ two decks agreed to the last digit, and the supply output was 0.111 mV.
      - 49.06
      - 42.44
      - 0.55
-   * - complex, 20 mV a rail (former)
+   * - complex, 20 mV on each rail (former)
      - 61.81
      - 54.93
      - 42.39
@@ -409,8 +409,12 @@ corner must agree within 0.5 dB with a rerun at half the tolerance (reltol
 1.5e-4, trtol 3.5). That rerun is made outside CI with make fs_tolerance
 (configuration signoff/tolerance/tolerance.toml). Mismatch sample k carries
 the fixed seed k, so it is reproduced as the last of FS_SAMPLES=k samples.
-The run above took 22.1 CPU minutes for its three transients, with five
-other simulations on the host.
+At tt without mismatch the rerun (commit 3acb437, make fs_tolerance) read
+a supply rejection of 48.60 dB and an image ratio of 42.52 dB, 0.27 dB
+below and 0.04 dB above bench fs, with ring ratios of 0.34 and 0.71
+against 0.34 and 0.60. It took 29.6 CPU minutes against 22.1, both with
+three to five other simulations on the host. No mismatch sample has been
+rerun yet.
 
 6. Capacitor ratios
 ===================
