@@ -9,7 +9,6 @@
 .param amp_img  = 0
 .param amp_diff = 0
 .param amp_vdd  = 0
-.param tflip    = 1
 .param tstim    = {start+6*period}
 
 * ----------------------------------------------------------------------
@@ -28,16 +27,75 @@ rrefn  srefn vrefn 1k
 rvcm   svcm  vcm   1k
 
 * ----------------------------------------------------------------------
-* Clock, reset and held decisions (V_I = +1 until tflip, V_Q = -1)
+* Phases, reset and DAC gates, driven as clkgen and dacdrv drive them
 * ----------------------------------------------------------------------
-vsclk  sclk  0 pulse(0 {vddd} {start} 0.5n 0.5n {period/2-0.5n} {period})
-rclk   sclk  clk 1k
+* Instants are VDDD/2 crossings, measured from the start of each CLK edge
+* (start + k*period/2, 0.5 ns ramps). Every value is the least favourable
+* one that benches clkgen and dacdrv give over tt, ss_cold and ff_hot, or
+* the largest on-resistance of the final inverters (design notes 9.11).
+.param tlate    = 1.8n     $ CLK to late phase falling; clkgen at ss_cold 1.70 and 1.82 ns
+.param tlead    = 0.72n    $ early phase ahead of its late phase; early1_ns, early2_ns 0.72 ns at ss_cold
+.param tgap     = 2.7n     $ non-overlap; nonoverlap_ns 2.66 ns at ss_cold, 1.58 tt, 1.19 ff_hot
+.param tskew    = 0.06n    $ complement behind its phase; skew_ns 0.061 ns at tt
+.param tedge    = 0.4n     $ ramp, 0.32 ns from 10 to 90 %; rise_ns 0.315 ns at ss_cold
+.param tdac     = 0.45n    $ ph1 to DAC gate; dacdrv delay_ns 0.44 ns at ss_cold
+.param tdacskew = 0.07n    $ DAC complement behind its gate; skew_ns 0.071 ns at ss_cold
+.param tdacedge = 0.35n    $ ramp, 0.28 ns from 10 to 90 %; rise_ns 0.272 ns at ss_cold
+.param rphase   = 161      $ ph1 ph1e ph2 ph2e: 24 um pfet at ss_cold, 50 mV (6 um nfet 111 ohm)
+.param rphaseb  = 24       $ ph1b ph2b: 160 um pfet at ss_cold (60 um nfet 11 ohm)
+.param rphaseeb = 21.4     $ ph1eb ph2eb: 180 um pfet at ss_cold (70 um nfet 9.4 ohm)
+.param rgate    = 996      $ pi ni pq nq: 4 um pfet at ss_cold (1.5 um nfet 464 ohm)
+.param rgateb   = 161      $ pib nib pqb nqb: 24 um pfet at ss_cold (8 um nfet 84 ohm)
+
+* The clock stops in phase 2 after ncycles cycles, and the I decision
+* turns to V_I = -1 at the phase 1 of cycle nflip. Both stay far beyond
+* any record unless a bench alters them; nflip takes effect only below
+* ncycles. A pulse count of 0 would mean an endless train.
+.param ncycles  = 1000000
+.param nflip    = 1000000
+
+* phase 1 high from tlate+tgap to period/2+tlate, phase 2 high from
+* period/2+tlate+tgap to period+tlate; early phases fall tlead sooner
+vsph1   sph1   0 pulse(0 {vddd} {start+tlate+tgap-tedge/2} {tedge} {tedge} {period/2-tgap-tedge} {period} {ncycles})
+vsph1e  sph1e  0 pulse(0 {vddd} {start+tlate+tgap-tedge/2} {tedge} {tedge} {period/2-tgap-tlead-tedge} {period} {ncycles})
+vsph1b  sph1b  0 pulse({vddd} 0 {start+tlate+tgap+tskew-tedge/2} {tedge} {tedge} {period/2-tgap-tedge} {period} {ncycles})
+vsph1eb sph1eb 0 pulse({vddd} 0 {start+tlate+tgap+tskew-tedge/2} {tedge} {tedge} {period/2-tgap-tlead-tedge} {period} {ncycles})
+vsph2   sph2   0 pulse({vddd} 0 {start+tlate-tedge/2} {tedge} {tedge} {period/2+tgap-tedge} {period} {ncycles})
+vsph2e  sph2e  0 pulse({vddd} 0 {start+tlate-tlead-tedge/2} {tedge} {tedge} {period/2+tgap+tlead-tedge} {period} {ncycles})
+vsph2b  sph2b  0 pulse(0 {vddd} {start+tlate+tskew-tedge/2} {tedge} {tedge} {period/2+tgap-tedge} {period} {ncycles})
+vsph2eb sph2eb 0 pulse(0 {vddd} {start+tlate-tlead+tskew-tedge/2} {tedge} {tedge} {period/2+tgap+tlead-tedge} {period} {ncycles})
+rph1    sph1   ph1   {rphase}
+rph1e   sph1e  ph1e  {rphase}
+rph1b   sph1b  ph1b  {rphaseb}
+rph1eb  sph1eb ph1eb {rphaseeb}
+rph2    sph2   ph2   {rphase}
+rph2e   sph2e  ph2e  {rphase}
+rph2b   sph2b  ph2b  {rphaseb}
+rph2eb  sph2eb ph2eb {rphaseeb}
+
 vsrst  srst  0 pwl(0 {vddd} {start+2*period} {vddd} {start+2*period+0.5n} 0)
 rrst   srst  rst 1k
-vsdi   sdi   0 pwl(0 {vddd} {tflip} {vddd} {tflip+0.5n} 0)
-vsdq   sdq   0 0
-rdi    sdi   di 1k
-rdq    sdq   dq 1k
+
+* DAC gates follow ph1 with the held decisions: V_I = +1 (pi) before
+* cycle nflip and -1 (ni) from it, V_Q = -1 (nq) throughout
+.param tgate = {start+tlate+tgap+tdac-tdacedge/2}
+.param wgate = {period/2-tgap-tdacedge}
+vspi   spi   0 pulse(0 {vddd} {tgate} {tdacedge} {tdacedge} {wgate} {period} {min(nflip,ncycles)})
+vspib  spib  0 pulse({vddd} 0 {tgate+tdacskew} {tdacedge} {tdacedge} {wgate} {period} {min(nflip,ncycles)})
+vsni   sni   0 pulse(0 {vddd} {tgate+nflip*period} {tdacedge} {tdacedge} {wgate} {period} {max(ncycles-nflip,1)})
+vsnib  snib  0 pulse({vddd} 0 {tgate+nflip*period+tdacskew} {tdacedge} {tdacedge} {wgate} {period} {max(ncycles-nflip,1)})
+vspq   spq   0 0
+vspqb  spqb  0 {vddd}
+vsnq   snq   0 pulse(0 {vddd} {tgate} {tdacedge} {tdacedge} {wgate} {period} {ncycles})
+vsnqb  snqb  0 pulse({vddd} 0 {tgate+tdacskew} {tdacedge} {tdacedge} {wgate} {period} {ncycles})
+rpi    spi   pi   {rgate}
+rpib   spib  pib  {rgateb}
+rni    sni   ni   {rgate}
+rnib   snib  nib  {rgateb}
+rpq    spq   pq   {rgate}
+rpqb   spqb  pqb  {rgateb}
+rnq    snq   nq   {rgate}
+rnqb   snqb  nqb  {rgateb}
 
 * ----------------------------------------------------------------------
 * Complex inputs: the image tone at +3.25 MHz and the 4.55 MHz tone,
@@ -74,11 +132,9 @@ rtc3   tlo   tc3 1k
 rtc4   thi   tc4 1k
 
 * ----------------------------------------------------------------------
-* First stage with its clock generator, bias and DAC drive
+* First stage and its bias
 * ----------------------------------------------------------------------
-xclk  clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb cmpclk vddd 0 clkgen
 xbias ib1 ib2 ib3 ib4 vdda 0 bias
-xdac  di dq ph1 pi pib ni nib pq pqb nq nqb vddd 0 dacdrv
 xs1   i1p i1n q1p q1n inip inin inqp inqn vrefp vrefn vcm
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb pi pib ni nib pq pqb nq nqb
 + ta0 ta1 ta2 ta3 ta4 tc0 tc1 tc2 tc3 tc4 rst ib1 ib2 vdda vddd 0 stage1
@@ -104,4 +160,3 @@ xloadi q1p q1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
 xloadq i1n i1p vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
 cbias3 ib3 0 10f
 cbias4 ib4 0 10f
-ccmp   cmpclk 0 30f

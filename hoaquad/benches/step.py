@@ -12,9 +12,18 @@ from hoaquad.benches.run import PERIOD, ROOT, START, command, report, simulate
 from hoaquad.ngspice import read_wrdata
 
 CYCLE      = 12        # the cycle whose phase 2 dumps the flipped decision
+NEVER      = 1000000   # a cycle index beyond every record
 TOLERANCE  = 1e-3
 RESOLUTION = 20e-12
 OUTPUTS    = ("i1p", "i1n")
+PHASE      = "ph2"
+
+# The clock stops in phase 2 of the measured cycle, which is held for about
+# three times its normal length. The settled value is the mean of the last
+# SETTLED of the record, and the part before it must agree within a quarter
+# of the tolerance, or the hold was too short to give a settled value.
+HOLD    = 1.5 * PERIOD
+SETTLED = 5e-9
 
 # Class-AB level shift of the I amplifier: the cap across o1p-ngp and the
 # replica voltages it is refreshed to, and the output nfet's drain current
@@ -86,38 +95,76 @@ def netlist_text(circuit):
     return "\n".join(Path(path).read_text() for path in paths)
 
 
-def phase2_start():
-    """Midpoint of the falling CLK edge of the measured cycle."""
-    return START + CYCLE * PERIOD + PERIOD / 2 - 0.25e-9
+def clk_edge():
+    """Start of the falling CLK edge that opens phase 2 of the measured cycle."""
+    return START + CYCLE * PERIOD + PERIOD / 2
+
+
+def record_window():
+    return clk_edge() - 1.25e-9, clk_edge() + HOLD
 
 
 def control(shift=SHIFT, currents=(CURRENT,)):
-    begin = phase2_start() - 1e-9
-    end = START + (CYCLE + 1) * PERIOD
-    flip = START + (CYCLE - 1) * PERIOD + 0.75 * PERIOD
-    nodes = " ".join(f"v({node})" for node in OUTPUTS)
+    begin, end = record_window()
+    nodes = " ".join(f"v({node})" for node in (*OUTPUTS, PHASE))
     held = " ".join([f"v({node})" for node in shift] + list(currents))
     lines = [f".save {nodes} {held}", ".control", "set wr_vecnames", "set wr_singlescale"]
-    for name, when, extra in (("held", 1.0, f" {held}"), ("flipped", flip, "")):
-        lines += [f"alterparam tflip={when:.6e}", "reset", f"tran {RESOLUTION:.3e} {end:.6e} {begin:.6e} 0.1n",
+    for name, flip, extra in (("held", NEVER, f" {held}"), ("flipped", CYCLE, "")):
+        lines += [f"alterparam ncycles={CYCLE + 1}", f"alterparam nflip={flip}", "reset",
+                  f"tran {RESOLUTION:.3e} {end:.6e} {begin:.6e} 0.1n",
                   f"linearize {nodes}{extra}", f"wrdata step_{name}.txt {nodes}{extra}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def settling_ns(time, step, start, end):
-    """Time from start until the step stays within TOLERANCE of its value at end."""
-    time, step = numpy.asarray(time, float), numpy.asarray(step, float)
-    if time.shape != step.shape or time.size < 3 or not numpy.all(numpy.diff(time) > 0):
-        raise ValueError("settling needs matching, increasing samples")
-    if not time[0] <= start < end <= time[-1]:
-        raise ValueError("settling window lies outside the record")
-    final = numpy.interp(end, time, step)
-    initial = numpy.interp(start, time, step)
-    size = abs(final - initial)
-    if size == 0 or not numpy.isfinite(size):
+def samples(time, values):
+    time, values = numpy.asarray(time, float), numpy.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise ValueError("a record needs matching samples")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("a record holds a value that is not finite")
+    if not numpy.all(numpy.diff(time) > 0):
+        raise ValueError("a record's time must increase")
+    return time, values
+
+
+def rising_edge(time, phase, level, after):
+    """First instant after after at which phase rises through level."""
+    time, phase = samples(time, phase)
+    if not time[0] <= after < time[-1]:
+        raise ValueError("the edge search starts outside the record")
+    if numpy.interp(after, time, phase) >= level:
+        raise ValueError(f"{PHASE} is already above {level:.3g} V where its rising edge is sought")
+    index = numpy.nonzero((time[1:] > after) & (phase[:-1] < level) & (phase[1:] >= level))[0]
+    if not index.size:
+        raise ValueError(f"{PHASE} never rises through {level:.3g} V")
+    k = index[0]
+    return time[k] + (level - phase[k]) * (time[k + 1] - time[k]) / (phase[k + 1] - phase[k])
+
+
+def settled(time, step):
+    """Mean of the step over the last SETTLED of the record, refused while it still moves."""
+    time, step = samples(time, step)
+    if time[-1] - time[0] < 2 * SETTLED:
+        raise ValueError("the record is too short to show a settled value")
+    last = time >= time[-1] - SETTLED
+    before = (time >= time[-1] - 2 * SETTLED) & ~last
+    final, earlier = step[last].mean(), step[before].mean()
+    return final, abs(final - earlier)
+
+
+def settling_ns(time, step, start):
+    """Time from start until the step stays within TOLERANCE of its settled value."""
+    time, step = samples(time, step)
+    if not time[0] <= start < time[-1] - 2 * SETTLED:
+        raise ValueError("settling starts outside the record")
+    final, drift = settled(time, step)
+    size = abs(final - numpy.interp(start, time, step))
+    if size == 0:
         raise ValueError("no step to settle")
-    inside = (time >= start) & (time <= end)
+    if drift > TOLERANCE * size / 4:
+        raise ValueError(f"the step still moves by {drift / size:.2e} of its size at the end of the held phase")
+    inside = time >= start
     outside = numpy.abs(step[inside] - final) > TOLERANCE * size
     if not outside.any():
         return 0.0
@@ -132,23 +179,36 @@ def output_stage(data, when, shift=SHIFT, currents=(CURRENT,)):
     return {"shift_error_mv": 1e3 * ((o1p - ngp) - (vbpo - vbno)), "output_ua": 1e6 * current}
 
 
-def figures(folder, shift=SHIFT, currents=(CURRENT,)):
-    runs = {}
-    for name in ("held", "flipped"):
-        runs[name] = read_wrdata(Path(folder) / f"step_{name}.txt", single_scale=True)
+def column(data, name, run):
+    if name not in data:
+        raise ValueError(f"the {run} run holds no {name}")
+    return data[name]
+
+
+def figures(folder, vddd, shift=SHIFT, currents=(CURRENT,)):
+    runs = {name: read_wrdata(Path(folder) / f"step_{name}.txt", single_scale=True) for name in ("held", "flipped")}
     held, flipped = runs["held"], runs["flipped"]
-    time = flipped["time"]
-    step = (flipped["v(i1p)"] - flipped["v(i1n)"]) - numpy.interp(time, held["time"], held["v(i1p)"] - held["v(i1n)"])
-    end = START + (CYCLE + 1) * PERIOD - 1.0e-9    # just before ph2e opens
-    return {"settle_ns": settling_ns(time, step, phase2_start(), end),
-            "step_mv": 1e3 * (numpy.interp(end, time, step) - numpy.interp(phase2_start(), time, step)),
-            **output_stage(held, phase2_start() - 1e-9, shift, currents)}
+    time = column(flipped, "time", "flipped")
+    outputs = {run: column(data, f"v({OUTPUTS[0]})", run) - column(data, f"v({OUTPUTS[1]})", run)
+               for run, data in runs.items()}
+    step = outputs["flipped"] - numpy.interp(time, column(held, "time", "held"), outputs["held"])
+
+    # Phase 2 at VDDD/2 comes before its switches conduct, so the reading is
+    # conservative by their turn-on delay.
+    edge = rising_edge(time, column(flipped, f"v({PHASE})", "flipped"), vddd / 2, clk_edge())
+    final, _ = settled(time, step)
+    for name in (*(f"v({node})" for node in shift), *currents):
+        column(held, name, "held")
+    return {"settle_ns": settling_ns(time, step, edge),
+            "ph2_ns": (edge - clk_edge()) * 1e9,
+            "step_mv": 1e3 * (final - numpy.interp(edge, time, step)),
+            **output_stage(held, record_window()[0], shift, currents)}
 
 
 def main():
     shift, currents = probes(netlist_text(fs.CIRCUIT))
-    folder, _, _ = simulate("step", "hoaquad first stage, DAC step", fs.CIRCUIT, control(shift, currents))
-    report(figures(folder, shift, currents))
+    folder, settings, _ = simulate("step", "hoaquad first stage, DAC step", fs.CIRCUIT, control(shift, currents))
+    report(figures(folder, float(settings["SIGNOFF_VDDD"]), shift, currents))
 
 
 if __name__ == "__main__":
