@@ -881,3 +881,266 @@ before) and stage1_settle 18.16, 30.52 and 13.80 ns on Magic's separate
 fingers (18.16, 30.40 and 13.94 ns before), both from the CI run of commit
 381366e (run D), so both rows still miss at ss_cold.
 
+
+9.11 First-stage benches on bench-driven phases
+-----------------------------------------------
+
+The fs and ota_step decks carried the clock generator (188 transistors) and
+the DAC driver (92) beside the 392 of the stage, which cost CPU time and
+kept stage1_settle from being judged while those cells are not drawn. The
+deck (benches/stage1.sp) now drives the eight phases and the eight DAC
+gates from pulse sources, each through the output resistance of the
+inverter that drives it in clkgen or dacdrv. The DAC gates follow phase 1
+with the held decisions, as dacdrv makes them (V_I = +1 on pi before the
+flip, -1 on ni after it, V_Q = -1 on nq). The bias cell and the sampling
+network of the second stage stay. The whole-modulator bench keeps every
+block.
+
+The timing is that of benches clkgen and dacdrv at their least
+favourable corner (`signoff sim signoff/hoaquad.toml clkgen dacdrv --corner
+tt,ss_cold,ff_hot`, commit b957149, schematic), which is ss_cold for every
+value but the complement skew. Instants are VDDD/2 crossings, and the
+edges are linear ramps whose 10 to 90 % time is the bench value shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench-driven
+   * - non-overlap (ns)
+     - 1.58
+     - 2.66
+     - 1.19
+     - 2.70
+   * - early lead, ph1e and ph2e (ns)
+     - 0.43, 0.44
+     - 0.72, 0.71
+     - 0.33, 0.33
+     - 0.72
+   * - CLK edge to late phase falling, rising and falling CLK (ns)
+     - 1.21, 1.28
+     - 1.70, 1.82
+     - 0.98, 1.05
+     - 1.80
+   * - complement behind its phase (ns)
+     - 0.061
+     - 0.050
+     - 0.060
+     - 0.06
+   * - phase edge, 10 to 90 % (ns)
+     - 0.240
+     - 0.315
+     - 0.194
+     - 0.32
+   * - ph1 to DAC gate (ns)
+     - 0.30
+     - 0.44
+     - 0.22
+     - 0.45
+   * - DAC complement skew (ns)
+     - 0.054
+     - 0.071
+     - 0.049
+     - 0.07
+   * - DAC gate edge, 10 to 90 % (ns)
+     - 0.168
+     - 0.272
+     - 0.136
+     - 0.28
+
+Each source resistor is the on-resistance at 50 mV of the final inverter's
+weaker device, taken at ss_cold, where every device reads highest (trial
+DC deck of the kit's devices at the sizes of xschem/clkgen.sch and
+xschem/dacdrv.sch). The series resistor only slows the edges further, so
+no edge is faster than the clock generator's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Final inverter (pfet / nfet)
+     - pfet at ss_cold
+     - nfet at ss_cold
+     - Resistor
+   * - ph1 ph1e ph2 ph2e
+     - 24 / 6 um
+     - 161 ohm
+     - 111 ohm
+     - 161 ohm
+   * - ph1b ph2b
+     - 160 / 60 um
+     - 24.0 ohm
+     - 11.0 ohm
+     - 24 ohm
+   * - ph1eb ph2eb
+     - 180 / 70 um
+     - 21.4 ohm
+     - 9.4 ohm
+     - 21.4 ohm
+   * - pi ni pq nq
+     - 4 / 1.5 um
+     - 996 ohm
+     - 464 ohm
+     - 996 ohm
+   * - pib nib pqb nqb
+     - 24 / 8 um
+     - 161 ohm
+     - 84 ohm
+     - 161 ohm
+
+The settling reading of ota_step changed with the bench. It measured from
+0.5 ns before the midpoint of the falling CLK edge and took the final value
+1 ns before the next edge. The DAC charge moves only when the phase-2
+switches close, which the clock generator delays by 2.8 ns at tt and 4.3 ns
+at ss_cold after the start of the falling CLK edge (table below), so that
+delay was charged to the amplifier. The final value also hid what was left
+of a slow tail at the end of the window. A single 4.4 ns time constant
+needs 30.4 ns, and read against its value 1 ns before the next edge it
+gives 28.5 ns (tests/test_benches.py).
+
+The bench now stops the clock in phase 2 of the measured cycle and holds it
+for 1.5 clock periods in both runs of the step, within one ngspice run.
+Settling is measured from the instant at which ph2 crosses VDDD/2 in that
+run, which comes before the switches conduct, to the last sample outside
+0.1 % of the settled value, the mean of the step over the last 5 ns of the
+hold. A record whose step still moves between its last two 5 ns spans by
+more than a quarter of the tolerance is refused. The bench prints the ph2
+instant after the start of the falling CLK edge (ph2_ns) and the step
+(step_mv). The limit of 30 ns is unchanged.
+
+The new deck was compared with the former one on the same circuits (the
+merged extraction of the drawn stage, the present step.py and fs.py on
+both, nominal runs). The new deck ran as `signoff sim signoff/hoaquad.toml
+ota_step --corner tt,ss_cold -j 2` and `signoff sim signoff/hoaquad.toml fs
+--corner tt,ss_cold --samples 0 -j 2` on commit 961840e. The former deck
+(benches/stage1.sp of commit b957149) ran with the same commands from a
+configuration outside the project that lists clkgen and dacdrv. For
+ota_step its copy also took the pulse count of CLK and the instant of the
+flip as parameters, so that the same reading applies. The runs of
+2026-12-21 read as follows, with other runs beside them on the host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, former
+     - tt, new
+     - ss_cold, former
+     - ss_cold, new
+   * - ota_step, settling (ns)
+     - 15.12
+     - 15.24
+     - 26.20
+     - 26.32
+   * - ota_step, ph2 after the CLK edge (ns)
+     - 2.77
+     - 4.55
+     - 4.33
+     - 4.55
+   * - ota_step, step (mV)
+     - 298.5
+     - 297.9
+     - 299.2
+     - 299.3
+   * - ota_step, CPU minutes
+     - 6.30
+     - 3.03
+     - 6.36
+     - 3.31
+   * - fs, image ratio (dB), trtol 14
+     - 42.58
+     - 42.63
+     - 43.89
+     - 42.91
+   * - fs, supply rejection (dB), trtol 14
+     - 56.19
+     - 57.45
+     - 44.91
+     - 45.12
+   * - fs, CPU minutes, trtol 14
+     - 16.15
+     - 4.72
+     - 17.25
+     - 4.62
+   * - fs, image ratio (dB), trtol 7
+     - 42.39
+     - 42.59
+     - 43.36
+     - 43.78
+   * - fs, supply rejection (dB), trtol 7
+     - 54.93
+     - 56.46
+     - 44.54
+     - 44.78
+   * - fs, CPU minutes, trtol 7
+     - 20.07
+     - 6.49
+     - 18.66
+     - 4.66
+
+Settling moved by 0.12 ns at both corners, and the new deck is the slower
+of the two. The former deck read 18.16 and 30.26 ns with the former
+reading (CI run G), so the reading alone moves ota_settle by about 4 ns at
+ss_cold, most of it the clock generator's delay. At the bench's own
+truncation tolerance (trtol 14) two figures moved by more than 0.5 dB: the
+image ratio at ss_cold by -0.98 dB and the supply rejection at tt by
++1.26 dB. Both corners were rerun at trtol 7, the default, with everything
+else unchanged. There the ss_cold image ratio moved by +0.42 dB between
+the decks, while the tolerance alone had moved it by -0.54 dB on the
+former deck and +0.87 dB on the new one, so that move is the numerical
+error of bench fs at trtol 14 (note 7.6). The supply rejection at tt moved
+by +1.54 dB at trtol 7 as well, so that move comes from the bench, and
+the new deck reads it higher, which is the favourable direction. Its cause
+is not found. A likely path is the impedance of the phase and DAC-gate
+lines, onto which VDDA ripple couples from the n-wells of the switch pfets.
+Each source holds its line through the weaker device's resistance, while
+the real driver holds a low line through its nfet, 31 to 56 % lower. The
+supply rejection at ss_cold, the binding corner, moved by +0.22 and +0.24
+dB. Until the tt move is explained, fs_psrr from the new deck is not
+shown to be no more favourable than with the clock generator.
+
+The new deck takes about 3 CPU minutes a corner for ota_step and under 5
+a nominal run for fs at trtol 14, against about 6 and 16 to 17 with the
+clock generator and DAC driver.
+
+The final bench (`signoff sim signoff/hoaquad.toml ota_step --corner
+tt,ss_cold,ff_hot -j 1`, commit 961840e, merged extraction, one run at a
+time beside others on the host) reads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settling (ns), at most 30
+     - 15.24
+     - 26.32
+     - 11.50
+   * - ph2 after the start of the falling CLK edge (ns)
+     - 4.55
+     - 4.55
+     - 4.55
+   * - step (mV)
+     - 297.9
+     - 299.3
+     - 296.8
+   * - level-shift error (mV)
+     - -0.34
+     - -0.36
+     - -2.77
+   * - output nfet current (uA)
+     - 412
+     - 213
+     - 765
+   * - CPU minutes
+     - 2.51
+     - 2.69
+     - 2.81
+
+ota_settle is met at every corner on the merged extraction, with 3.7 ns to
+spare at ss_cold. stage1_settle, on Magic's separate fingers, was not run.

@@ -101,6 +101,7 @@ def clk_edge():
 
 
 def record_window():
+    """From the level-shift reading late in phase 1 to the end of the held phase 2."""
     return clk_edge() - 1.25e-9, clk_edge() + HOLD
 
 
