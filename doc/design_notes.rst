@@ -1240,14 +1240,44 @@ the decks, while the tolerance alone had moved it by -0.54 dB on the
 former deck and +0.87 dB on the new one, so that move is the numerical
 error of bench fs at trtol 14 (note 7.6). The supply rejection at tt moved
 by +1.54 dB at trtol 7 as well, so that move comes from the bench, and
-the new deck reads it higher, which is the favourable direction. Its cause
-is not found. A likely path is the impedance of the phase and DAC-gate
-lines, onto which VDDA ripple couples from the n-wells of the switch pfets.
-Each source holds its line through the weaker device's resistance, while
-the real driver holds a low line through its nfet, 31 to 56 % lower. The
-supply rejection at ss_cold, the binding corner, moved by +0.22 and +0.24
-dB. Until the tt move is explained, fs_psrr from the new deck is not
-shown to be no more favourable than with the clock generator.
+the new deck reads it higher, which is the favourable direction.
+
+Three more runs at tt without mismatch, with the one-rail reference of
+note 5.17, at trtol 7 and with the drawn bias cell (`signoff sim
+signoff/hoaquad.toml fs --corner tt --samples 0`, commit e5fdab4 and two
+trial copies of its deck), show where the move comes from. The clock
+generator's deck read 48.87 dB on the same reference (note 5.17, bias cell
+from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Supply output (mV)
+     - Supply rejection (dB)
+   * - bench-driven, ss_cold timing and resistors (the bench)
+     - 0.0848
+     - 51.19
+   * - bench-driven, tt timing of the clock generator
+     - 0.1021
+     - 49.58
+   * - bench-driven, tt timing, each line through its nfet's resistance
+     - 0.0933
+     - 50.37
+   * - clock generator and DAC driver (note 5.17)
+     - 0.111
+     - 48.87
+
+The phase instants explain most of it. At tt the bench opens phase 2 at
+4.55 ns after the CLK edge where the clock generator does at 2.77 ns, and
+the supply couples through several paths whose sum depends on where in the
+ripple each phase samples. With the tt timing the move falls from 2.3 to
+0.7 dB. The remaining 0.7 dB is not isolated. A lower line resistance
+raises the figure again (50.37 dB), so the line impedance is not its
+cause. At ss_cold, the binding corner, where the bench's timing is the
+clock generator's own, the decks agree within 0.24 dB. The bench is kept
+with the slowest timing of the three corners, and the residual move at tt
+is listed in signoff/pending (fs_bench_phases).
 
 The new deck takes about 3 CPU minutes a corner for ota_step and under 5
 a nominal run for fs at trtol 14, against about 6 and 16 to 17 with the
