@@ -413,8 +413,70 @@ At tt without mismatch the rerun (commit 3acb437, make fs_tolerance) read
 a supply rejection of 48.60 dB and an image ratio of 42.52 dB, 0.27 dB
 below and 0.04 dB above bench fs, with ring ratios of 0.34 and 0.71
 against 0.34 and 0.60. It took 29.6 CPU minutes against 22.1, both with
-three to five other simulations on the host. No mismatch sample has been
-rerun yet.
+three to five other simulations on the host.
+
+The mismatch samples were then rerun at half the tolerance (make
+fs_tolerance on commit 4f780fa, 2026-12-21, every sample up to the worst
+one of each corner) and compared with CI run H of the same commit. Each
+cell gives the figure of run H, then the figure at half tolerance, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt, image
+     - tt, supply
+     - ss_cold, image
+     - ss_cold, supply
+     - ff_hot, image
+     - ff_hot, supply
+   * - 1
+     - 42.42, 42.48
+     - 45.83, 46.04
+     - 42.13, 42.83
+     - **38.45, 39.37**
+     - 41.43, 41.40
+     - 45.55, 45.58
+   * - 2
+     - 42.49, 42.51
+     - 51.69, 52.74
+     - 44.57, 43.57
+     - 40.31, 41.17
+     - **41.37, 41.43**
+     - 49.58, 50.68
+   * - 3
+     - 42.54, 42.48
+     - 50.08, 49.19
+     - 44.12, 43.63
+     - 42.22, 41.71
+     - 41.38, 41.46
+     - 47.54, 47.80
+   * - 4
+     - 42.64, 42.54
+     - 49.55, 48.66
+     - **41.67, 42.95**
+     - 38.96, 38.86
+     - 41.42, 41.46
+     - 48.28, 47.22
+   * - 5
+     - 42.68, 42.57
+     - **44.95, 45.25**
+     - 41.70, not rerun
+     - 38.84, not rerun
+     - 41.47, 41.46
+     - **44.74, 44.83**
+
+The worst sample of each figure is set in bold, except at tt, where the
+lowest image ratio is sample 1 (42.42 dB). At tt and ff_hot the worst
+samples agree within 0.30 dB. At ss_cold they do not: the lowest supply
+rejection moved by 0.91 dB and the lowest image ratio by 1.28 dB. The
+other samples moved by up to 1.1 dB in either direction, so the scatter is
+numerical and not a drift of the figures in one direction. Bench fs
+therefore does not yet run at a tolerance that holds at every corner. The
+half tolerance took 10 to 13 CPU minutes a sample beside the sign-off's
+runs, within the 15 of the bench's budget, and is the next setting to
+check, against a rerun at a quarter. The row fs_tolerance_check stays in
+signoff/pending.
 
 6. Capacitor ratios
 ===================
@@ -516,7 +578,7 @@ CPU minutes at tt on the loaded host of this section) and fs at reltol
 3e-4 (note 5.15), the sign-off stays far above its budget.
 
 7.6 Time steps of the modulator on the extracted stage
------------------------------------------------------
+------------------------------------------------------
 
 On the extracted stage the modulator bench took 110.8, 123.9 and 107.9 CPU
 minutes in CI run C, and the CI run of commit 8695f67, whose sign-off
@@ -607,6 +669,47 @@ note 9.8 its tt run passed 30 minutes of wall time on the loaded host
 (trial). The bench is now a command bench with an AC deck and a transient
 deck that holds only the step fixture and the clocked one, and takes 2.5
 to 3.9 CPU minutes a corner (run L2).
+
+7.7 Integrator swing at ss_cold with the drawn bias cell
+--------------------------------------------------------
+
+In CI run H (commit 4f780fa) the modulator simulated the drawn bias cell
+from its extraction for the first time. Its bias current differs from the
+schematic's by 0.2 to 0.3 % (design note 9.10), and the other circuits and
+the time steps are those of run G. The figures read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tone (dBFS), run H / run G
+     - -5.87 / -5.81
+     - -5.69 / -5.62
+     - -6.05 / -5.99
+   * - largest integrator output (V), run H / run G
+     - 0.461 / 0.497
+     - 0.723 / 0.609
+     - 0.466 / 0.516
+   * - power (mW), run H / run G
+     - 7.41 / 7.40
+     - 4.27 / 4.26
+     - 13.02 / 12.98
+   * - CPU minutes, run H
+     - 60.3
+     - 63.1
+     - 56.9
+
+At ss_cold every integrator output of run H peaks higher than at the other
+corners (first stage 0.632 and 0.638 V, second stage 0.723 and 0.681 V),
+and the largest is now the second stage's I output. A 0.3 % change of
+bias current changes the bitstream, and with it the peak of a 512-cycle
+record by 0.11 V, so the peak is not a stable figure of the circuit at this
+scaling. The cause of the larger swing at ss_cold is not found. Its remedy
+is the rescaling of the plan (k1 of 0.25, hoaquad architecture, section 9),
+which is not done, and mod_swing and swing_margin stay in signoff/pending.
 
 8. Crossed corners
 ==================
@@ -1320,7 +1423,11 @@ time beside others on the host) reads as follows.
      - 2.81
 
 ota_settle is met at every corner on the merged extraction, with 3.7 ns to
-spare at ss_cold. stage1_settle, on Magic's separate fingers, was not run.
+spare at ss_cold. In CI run H (commit 4f780fa, with the drawn bias cell)
+ota_settle read 15.22, 26.30 and 11.50 ns, and stage1_settle, on Magic's
+separate fingers in signoff/stage1.toml, 15.22, 28.26 and 11.42 ns in 11.7
+CPU minutes a corner. The two forms of the fingers differ by 2 ns at
+ss_cold, as note 9.5 found.
 
 10. Open rows at the close of the corners
 =========================================
@@ -1386,3 +1493,14 @@ stage) unless another run is named.
 
 No row in the table has been shown out of reach. Each stays open, and none
 may stand at a release.
+
+CI run H (commit 4f780fa), with the settling read from the ph2 edge, the
+first-stage benches on bench-driven phases, the one-rail supply reference
+and the drawn bias cell (notes 5.17, 9.10 and 9.11), met four of these
+rows. ota_settle reads 15.22, 26.30 and 11.50 ns and stage1_settle 15.22,
+28.26 and 11.42 ns at tt, ss_cold and ff_hot. Every first-stage sample
+passed the premise check, and fs_image reads 41.37 dB and fs_psrr 38.45 dB
+at their lowest. Their pending rows are removed. mod_swing reads 0.723 V
+at ss_cold (note 7.7) and stays open with swing_margin. fs_time_steps is
+replaced by fs_tolerance_check (note 5.17), and cpu_budget now stands at
+376 CPU minutes.

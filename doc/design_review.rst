@@ -96,7 +96,9 @@ The table lists every finding with its severity and fix.
        records them. Not met: sign-off run 1 took about 310 CPU-minutes
        (57 minutes on 8 cores), and the first-stage bench alone took 16 to
        17 CPU-minutes a sample in the CI run of commit 285d5d0 (design
-       notes section 7).
+       notes section 7). The CI run of commit 4f780fa took 376
+       CPU-minutes and 74.4 minutes on 8 cores, a first-stage sample 7.3
+       to 9.8 and the modulator 56.9 to 63.1 a corner.
    * - R10
      - medium
      - OTA noise reaches the input through a gain of 10, so thermal SNR is
@@ -215,7 +217,9 @@ that reading.
        deck of their own since commit d0776bd, and fs runs at trtol 14
        since commit 13c133c at a cost to its supply figure (design note
        7.6). The CI run of commit c438e0a took 616 CPU-minutes and 84.7
-       minutes of wall time on 8 cores.
+       minutes of wall time on 8 cores. With the first-stage benches on
+       bench-driven phases (commit 961840e) the CI run of commit 4f780fa
+       took 376 CPU-minutes and 74.4 minutes of wall time.
      - cpu_minutes printed by every command bench. Not met: the budget of
        200 CPU-minutes and the 30 CPU-minute limit per simulation.
    * - S5
@@ -225,3 +229,167 @@ that reading.
      - Cc bits have their own 1.73 um unit (7.07 fF), and the I path's tied
        array is drawn the same.
      - The trimc cell. Not covered yet: the model's coefficient run.
+
+4. Third review: the drawn stage and the benches
+================================================
+
+The landed circuits, the extraction of the drawn stage and the first-stage
+benches were read once more, and each case below was checked against the
+extracted netlist or the bench code. The table gives what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The drawn stage reads 41 to 44 dB of image ratio against 56 to 65
+       dB on the schematic. Its extraction holds 17.38 fF from each Q top
+       plate to the I input bottom plate beside it (4.96 fF the mirror
+       way) and 18.19 fF from the I top plate to the Q output (2.36 fF).
+     - VSS shields beside every top-plate and summing bar, and every
+       coupling from the other rail's signal nodes or VDDD onto those nodes
+       under 1.5 fF.
+     - Not covered yet. The shields, the bench that reads the couplings
+       from the extraction and the model's untrimmed image are later work,
+       and fs_image stays the gate on the clocked stage.
+   * - T2
+     - high
+     - ota_step measured from 0.5 ns before the falling CLK edge, while
+       ph2 closes 4.7 ns later at ss_cold, and took its final value 1 ns
+       before the next edge, so a 4.4 ns tail read 29.63 ns for a true
+       30.39 ns.
+     - Settling is measured from the instant at which ph2 crosses VDDD/2
+       in the same run, to the last instant outside 0.1 % of a final value
+       from the same cycle with phase 2 held long.
+     - Bench ota_step (rows ota_settle and stage1_settle) since commit
+       961840e, and the settling tests of tests/test_benches.py (an
+       exponential in an 8 tau window, a 2 ns shifted edge, a hidden tail,
+       missing and garbled records). Design note 9.11.
+   * - T3
+     - medium
+     - VDDD couples 18.53 fF into one I top plate, and no bench puts a
+       ripple on VDDD.
+     - VDDD outside the VSS track, and a VDDD tone in the supply run.
+     - Not covered yet (later work with the shields of T1).
+   * - T4
+     - medium
+     - The supply-rejection reference was a positive-sequence complex tone
+       on both rails 0.33 MHz below the pole, about 6 dB more output than
+       a 20 mV tone on one rail.
+     - A one-rail reference on I, both sequences read at the 4.55 MHz bin,
+       and bench fs at the default truncation tolerance.
+     - Bench fs (row fs_psrr) since commit b556df8, and the known-answer
+       tests of tests/test_spectrum.py and tests/test_command_benches.py.
+       The former reference read 6.06 dB higher at tt, and a reference on
+       Q reads within 0.19 dB of one on I (design note 5.17).
+   * - T5
+     - high
+     - In reset each stage-1 amplifier holds a state with both outputs near
+       ground, the switch p-wells on VCM are then forward biased, and no
+       run shows recovery from reset or overload.
+     - Tail and fold sources off while RST is high, a reset-exit row and
+       an overload run.
+     - Not covered yet (later work, after the model and the logic).
+   * - T6
+     - medium
+     - `make mod` on a fresh clone stopped with "there is no file
+       build/pex/stage1.spice".
+     - The main job draws the stage and extracts it first.
+     - A fresh clone of commit 1d0fa79 with an empty HOME ran `make mod`
+       through the layout, the extraction and the modulator run at tt in
+       49.8 minutes. signoff sim ends non-zero while row model_agree has no
+       figure, so the target draws the plot first and keeps that status.
+   * - T7
+     - medium
+     - The largest integrator output read 0.609 V at ss_cold (run G) and
+       moves by about 0.1 V between runs with the bitstream.
+     - k1 of 0.25 with Ci, Cd, Cc and Cg2 raised and Cs1 and Cdac kept at
+       250 units.
+     - Row mod_swing, open (signoff/pending). The rescaling is later work.
+   * - T8
+     - medium
+     - The sign-off took 616 CPU minutes, half of it in the first-stage
+       bench, which also carried the clock generator and DAC driver, and
+       stage1_settle could not be judged while they were undrawn.
+     - First-stage benches drive the stage's phases and DAC gates from the
+       bench, and the bias cell is drawn.
+     - Benches fs and ota_step drive the stage's phases and DAC gates
+       since commit 961840e, with the slowest timing of the clock generator
+       and DAC driver benches, and the bias cell is drawn (design notes
+       9.10 and 9.11). signoff/stage1.toml judges stage1_settle on drawn
+       cells only. The cpu_minutes of each bench are in the README. The
+       supply figure at tt reads 2.3 dB higher than with the clock
+       generator, 1.6 dB of it from the timing (pending row
+       fs_bench_phases).
+   * - T9
+     - high
+     - The modulator at tt gives 67.7 dB of in-band SNDR on the schematic
+       and 56.0 dB with the extracted stage, and no bench prints it.
+     - The shields of T1, the SNDR printed by bench mod and the extracted
+       I/Q terms in the model.
+     - Not covered yet (later work with the shields of T1 and the model).
+
+5. Review of the third phase
+============================
+
+The plan of the third phase was then read by one reviewer who had only the
+specification and the plan. The table gives what covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - high
+     - k1 of 0.27 by scaling Cs1 gives 226.5 units, a 0.441 % step, and a
+       swing of 0.552 V, 8 % of margin.
+     - Cs1 and Cdac stay at 250 units, and Ci, Cd, Cc (on a 1.90 um unit)
+       and Cg2 rise for k1 of 0.25.
+     - Not covered yet (later work with T7, pending row swing_margin).
+   * - U2
+     - high
+     - With the one-rail reference fs_psrr at ss_cold is near 35.7 dB,
+       while trtol 14 moved that figure by -8.3 to +3.5 dB.
+     - Bench fs at the default truncation tolerance with reltol 3e-4, and
+       the worst sample of each corner rerun once at half tolerance.
+     - Bench fs at reltol 3e-4 and trtol 7 since commit b556df8, and
+       `make fs_tolerance` outside CI for the rerun at half tolerance.
+       The rerun of every sample up to each corner's worst (design note 5.17)
+       agrees within 0.30 dB at tt and ff_hot but not at ss_cold (0.91 and
+       1.28 dB), so this is not met yet (pending row
+       fs_tolerance_check).
+   * - U3
+     - high
+     - Holding eight outputs at VCM in reset pushes about 1.1 mA through the
+       pin's 1 kohm, which is why the precharges of design note 5.12
+       latched.
+     - Tail and fold sources off in reset, or a VCM buffer with its own
+       rows.
+     - Not covered yet (later work with T5).
+   * - U4
+     - medium
+     - At 55 dB the bench's numerical error is about 1.7 dB, so an
+       untrimmed 55 dB target cannot be decided on the clocked stage.
+     - The limit sits on the extraction (couplings under 1.5 fF) and on
+       the model's static coefficient run, and fs_image keeps its 40 dB.
+     - Not covered yet (later work with T1 and the model).
+   * - U5
+     - medium
+     - The planned additions bring CI to 95 to 139 minutes.
+     - The VDDD tone joins the supply run, the supply gain runs once a
+       corner, the overload run stays outside CI, and every bench has a
+       CPU budget.
+     - The cpu_minutes of every command bench and the CI run's wall
+       time, in the README. The VDDD tone, the supply gain of the model and
+       the overload run are later work.

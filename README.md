@@ -39,90 +39,91 @@ held to, the corner, whether it comes from the schematic, the model or an
 extracted layout, and the run that made it. Figures not met stay in
 signoff/pending.
 
-The figures come from the runs named in the table. Run G is `bash
-.ci/run` on a fresh clone of commit c438e0a of 2026-12-21, with an empty
-HOME and a read-only copy of the shared documents beside it, on this
-project's host (8 cores); it holds the present circuits and benches. Run D
-is the same on commit 381366e, stopped after 41 minutes when it was on
-course to overrun the 120 minutes of CI (design note 7.6); its stage1
-configuration had finished. Runs V and L2 are `signoff sim` runs of
-2026-12-21 with every corner in one call: V is bench mod at reltol 2e-3
-and trtol 14 on commit 793c7a8 (the stage and ota1 of run C), and L2 is
-bench ota_loop on commit 957ec22. Of the runs of 2026-12-20, run C is
-`bash .ci/run` on commit 4bdd82c, run 2 is sign-off run 2 (commit
-285d5d0), M is bench mod on commit 1b22f35 and F is bench fs on commit
-4512812. Runs M, F and 2 are on the schematic (leaf netlists from xschem,
-junction areas on every transistor, estimated wire loads on the long nets
-of the upper levels). Runs C, D, G, V and L2 are on the extracted layout
-(C-only) of the drawn stage and ota1 with their fingers merged, and
-stage1_settle on the drawn stage's own extraction with Magic's separate
-fingers. Between runs C and G the CMFB transconductor of ota1 changed
-(design note 9.9), bench ota_loop gained fixtures of its own for the
-common-mode loops (9.8), and benches mod and fs changed their time steps
-(7.6). No figure comes from the model yet. Rows marked open are listed in
-signoff/pending with their reasons.
+Run H is `bash .ci/run` on a fresh clone of commit 4f780fa of 2026-12-21,
+with an empty HOME and a read-only copy of the shared documents beside it,
+on this project's host (8 cores). It holds the present circuits and
+benches: the drawn first stage and its amplifier from their extraction
+with the fingers of each transistor merged (design note 9.5), the drawn
+bias cell from its extraction, and the first-stage benches with their
+phases and DAC gates driven by the bench (design note 9.11). Row
+stage1_settle runs in the drawn stage's own configuration on Magic's
+separate fingers. Run M is bench mod on commit 1b22f35 of 2026-12-20 on the
+schematic (leaf netlists from xschem, junction areas on every transistor,
+estimated wire loads on the long nets of the upper levels). No figure
+comes from the model yet. Rows marked open are listed in signoff/pending
+with their reasons.
+
+The table gives each row's figures at the three corners.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
-| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz, extracted | -7.5 to -4.5 dBFS | -5.81 | -5.62 | -5.99 | G | met |
+| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz, extracted | -7.5 to -4.5 dBFS | -5.87 | -5.69 | -6.05 | H | met |
 | mod_tone_tt, mod_tone | the same, schematic | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
-| mod_swing | largest integrator output, differential, extracted | at most 0.6 V | 0.497 | 0.609 | 0.516 | G | open |
+| mod_swing | largest integrator output, differential, extracted | at most 0.6 V | 0.461 | 0.723 | 0.466 | H | open |
 | mod_swing | the same, schematic | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
-| power_tt | power from every supply and reference, extracted | at most 12 mW | 7.40 | (4.26) | (12.98) | G | met |
-| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 73.6 | 82.5 | 63.4 | L2, G | met |
-| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.6 | L2, G | met |
-| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 50.1 | 60.2 | 46.3 | L2, G | met |
-| ota_settle | full DAC step to 0.1 %, stage extracted, fingers merged | at most 30 ns | 18.16 | 30.26 | 13.88 | G | open |
-| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 18.16 | 30.52 | 13.80 | G | open |
-| bias_start | bias current after a slow ramp, over on state | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | G | met |
-| fs_image | first stage, image at mid-code, 5 samples, extracted | at least 40 dB | 42.41 to 42.94 (4 of 5) | 43.17 to 44.47 (5 of 5) | 40.92 to 41.57 (4 of 5) | G, Hann | open |
-| fs_psrr | first stage, 4.55 MHz input over VDDA, 5 samples, extracted | at least 34 dB | 52.3 to 54.1 (4 of 5) | 41.7 to 50.3 (5 of 5) | 50.3 to 59.5 (4 of 5) | G | open |
-| fs_image | the same, schematic, reltol 3e-4 and trtol 7 | at least 40 dB | 63.1 to 65.5 (4 of 5) | 56.5, 60.9 (2 of 5) | 63.0 to 64.3 (5 of 5) | F, Hann | |
-| fs_psrr | the same, schematic, reltol 3e-4 and trtol 7 | at least 34 dB | 54.7 to 64.3 (4 of 5) | 53.5, 55.7 (2 of 5) | 51.2 to 64.2 (5 of 5) | F | |
+| power_tt | power from every supply and reference, extracted | at most 12 mW | 7.41 | (4.27) | (13.02) | H | met |
+| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 73.6 | 82.4 | 63.5 | H | met |
+| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.7 | H | met |
+| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 50.1 | 60.3 | 46.3 | H | met |
+| ota_settle | full DAC step to 0.1 % from the ph2 edge, stage extracted, fingers merged | at most 30 ns | 15.22 | 26.30 | 11.50 | H | met |
+| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 15.22 | 28.26 | 11.42 | H | met |
+| bias_start | bias current after a slow ramp, over on state, bias extracted | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | H | met |
+| fs_image | first stage, image at mid-code, 5 samples, extracted | at least 40 dB | 42.42 to 42.68 | 41.67 to 44.57 | 41.37 to 41.47 | H | met |
+| fs_psrr | first stage, 4.55 MHz one-rail input over VDDA, 5 samples, extracted | at least 34 dB | 44.95 to 51.69 | 38.45 to 42.22 | 44.74 to 49.58 | H | met |
 | model_irr, model_sndr, model_agree | model rows | see limits | | | | | open, not built |
 | logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | | open, not built |
 
-Power is held at tt only, and the figures in parentheses are printed by the
-same bench at the other corners. A first-stage sample that the bench's
-premise check refuses (its supply or input run rings at 4.875 MHz more
-than the stimulus explains) gives no figure, and the row stays open; the
-count of measured samples is given beside each range. Since commit 13c133c
-bench fs runs at trtol 14, which moved the supply rejection of the tt
-samples by up to 8.3 dB in a trial and so breaks the 0.5 dB rule for a
-tolerance change (listed in signoff/pending as fs_time_steps, design note
-7.6). The modulator at its present time steps read the tone within 0.05 dB
-of the defaults, but its largest integrator output moved by up to 0.12 V
-(run V against run C, design note 7.6). In run G it reads 0.609 V at
-ss_cold, over the limit (mod_swing in signoff/pending), and the plan's
-15 % margin on it is not shown (swing_margin). The sign-off also holds
-stage1_settle open because its bench needs bias, clkgen and dacdrv, which
-are not drawn. The drawn stage misses it at ss_cold, as the merged
-extraction misses ota_settle (design notes 9.2, 9.5 and 9.9).
+Power is held at tt only, and the figures in parentheses are printed by
+the same bench at the other corners. Settling is read from the instant at
+which ph2 crosses VDDD/2 to the last instant outside 0.1 % of a final
+value that the same run takes from a phase 2 held for 1.5 clock periods,
+so it no longer charges the clock generator's 2.8 to 4.3 ns delay to the
+amplifier (design note 9.11). The supply rejection is referred to a 20 mV
+differential tone on the I rail alone, read with both sequences, which
+gives 6.06 dB less output than the complex tone of the earlier runs
+(design note 5.17). Every first-stage sample passed the bench's premise
+check. Bench fs runs at reltol 3e-4 and the default truncation tolerance,
+and the rerun of the worst samples at half that tolerance is recorded in
+design note 5.17: at tt and ff_hot the worst samples agree within 0.30 dB,
+but at ss_cold the lowest supply rejection moved by 0.91 dB and the lowest
+image ratio by 1.28 dB, so the tolerance is not yet shown to hold
+(fs_tolerance_check in signoff/pending). With the phases driven by the
+bench, the supply rejection at tt reads 2.3 dB higher than with the clock
+generator in the deck, most of it from the later phase instants
+(fs_bench_phases in signoff/pending). The largest integrator output reads
+0.723 V at ss_cold, over the limit, on the second stage's I output, where
+CI run G of commit c438e0a read 0.609 V with the bias cell from its schematic (design note
+7.7). The peak of one record moves by more than 0.1 V with the bitstream,
+and the plan's rescaling for 15 % of margin is not done (mod_swing and
+swing_margin).
 
-Bench ota_loop on the extracted ota1 printed, in run G, the output-stage
-quiescent current (389, 212 and 723 uA per side at tt, ss_cold and
-ff_hot), the phase-2 crossover (100, 169 and 125 MHz), the DC gain
-(79.7, 79.1 and 71.2 dB) and the settling of its phase-2 fixture after
-a DAC-like step (11.8, 22.4 and 9.4 ns). Bench ota_step printed the
-level-shift error (0.35, -0.26 and -0.24 mV) and the output nfet current
-(411, 213 and 758 uA) at the measured cycle.
+Bench ota_loop on the extracted ota1 printed, in run H, the output-stage
+quiescent current (391, 213 and 725 uA per side at tt, ss_cold and
+ff_hot), the phase-2 crossover (101, 171 and 125 MHz), the DC gain
+(79.7, 79.1 and 71.2 dB) and the settling of its phase-2 fixture after a
+DAC-like step (11.8, 22.4 and 9.4 ns). Bench ota_step printed the ph2
+edge 4.55 ns after the start of the falling CLK edge, a step of 297.9,
+299.3 and 296.8 mV, the level-shift error (-0.34, -0.37 and -2.78 mV) and
+the output nfet current (413, 213 and 767 uA) at the measured cycle.
 
-The sign-off does not meet its CPU budget. In run G each command bench
-printed its CPU minutes: the modulator 65.2, 70.3 and 63.5 at tt, ss_cold and
-ff_hot, a first-stage sample 19.3 to 24.6, ota_step 9.3 to 9.5 a corner with the
-fingers merged and 17.7 to 18.4 on the drawn stage's own extraction, and
-ota_loop 2.2 to 3.5. Run G took 616 CPU minutes of user time and
-84.7 minutes of wall time on 8 cores, against the budget of 200 CPU
-minutes, and the modulator and first-stage benches break the limit of 30
-for one simulation (design notes 7.4 to 7.6).
+The sign-off does not meet its CPU budget. In run H each command bench
+printed its CPU minutes: the modulator 60.3, 63.1 and 56.9 at tt, ss_cold
+and ff_hot, a first-stage sample 7.3 to 9.8, ota_step 4.7 to 4.9 a corner
+with the fingers merged and 11.7 on the drawn stage's own extraction, and
+ota_loop 2.4 to 3.3. Run H took 376 CPU minutes of user time and 74.4
+minutes of wall time on 8 cores, with up to six reruns of bench fs at half
+tolerance beside it for its last 45 minutes. That is against the budget of
+200 CPU minutes, and the modulator bench breaks the limit of 30 for one
+simulation (design notes 7.4 to 7.6). Both configurations ran side by side,
+and signoff/stage1.toml ended SIGNOFF PASS.
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
-cell wired to the wrong gate node) is caught by row bias_start in runs 2
-and G. The layout fault trim_unit_bit_line (the via of one bit-3 unit of
-the Q rail's Cs trim on the bit-2 lane, a slip that reaches both sides of
-the Q rail because cap1 is placed twice) makes LVS of the drawn stage
-fail, and the faults check of signoff/stage1.toml passed on it in runs C,
-D and G.
+cell wired to the wrong gate node, in its schematic and in its layout
+script) is caught by row bias_start in run H. The layout fault
+trim_unit_bit_line (the via of one bit-3 unit of the Q rail's Cs trim on
+the bit-2 lane, a slip that reaches both sides of the Q rail because cap1
+is placed twice) makes LVS of the drawn stage fail, and the faults check
+of signoff/stage1.toml passed on it in run H.
 
 The spectrum below is that of the 512-point record of run M at tt (commit
 1b22f35, schematic), with a Blackman-Harris window. The notch of the
@@ -146,13 +147,19 @@ the whole sign-off, and prints the open rows.
 | Modulator at tt, with its spectrum | `make mod` |
 | Tests and sign-off (the CI job) | `make check` |
 
-Both commands install the Python packages they need first (`make setup`).
+Both commands install the Python packages they need first (`make setup`),
+and `make mod` draws and extracts the first stage before it simulates it.
+While row model_agree has no figure (the model is not built), `make mod`
+draws the plot and then ends with the non-zero status of `signoff sim`.
 The block benches at the crossed corners of supply, temperature, process and
 passives run outside CI with `make crossed`, and their results are kept in
-the design notes. `make layout` draws the first complex stage in Magic
-(swtg, trims, rail1, cap1, sc1, ota1 and stage1, each from its own script
-in layout/, with the shared painting procedures of layout/paint.tcl) into
-build/layout, and `make layout_png` redraws the picture below from it.
+the design notes. `make fs_tolerance FS_CORNERS=ss_cold FS_SAMPLES=4` reruns
+bench fs at half its tolerance for samples 1 to 4 of a corner, outside CI
+(design note 5.17). `make layout` draws the first complex stage and the
+bias cell in Magic (swtg, trims, rail1, cap1, sc1, ota1, stage1 and bias,
+each from its own script in layout/, with the shared painting procedures
+of layout/paint.tcl) into build/layout, and `make layout_png` redraws the
+picture below from it.
 `make pex`, which `make check` runs, writes the netlists of stage1 and ota1
 that the modulator's benches simulate: the sign-off's flat extraction
 (`signoff extract`) with the fingers of each transistor merged into one
@@ -161,7 +168,9 @@ device by hoaquad/pex.py (design note 9.5).
 The drawn stage is checked by its own configuration, signoff/stage1.toml:
 Magic and KLayout DRC, LVS against layout/stage1.spice (the stage without
 the estimated wire loads of spice/stage1.spice) and C-only extraction,
-with row stage1_settle simulated on the extraction. It is 673.95 um by
+with row stage1_settle simulated on the extraction. The bias cell, which
+its bench also holds, is checked there too (48.39 um by 26.72 um, design
+note 9.10), and the modulator configuration simulates its extraction. It is 673.95 um by
 380.30 um (0.256 mm^2) with 420 MIM instances, 400 of them in sc1. The
 fixed plates of both rails (Ci, Cs, Cdac, Cd and Cc) sit in two arrays,
 one above the rails for the n sides and its point mirror below them for
@@ -196,6 +205,7 @@ needs Magic.
 | hoaquad/ | Python package: spectrum and data reading, command benches |
 | signoff/ | sign-off configuration, the copied limits, open rows |
 | signoff/crossed/ | configuration of the crossed corners, outside CI |
+| signoff/tolerance/ | bench fs at half tolerance, outside CI |
 | layout/ | Magic Tcl of the drawn cells |
 | doc/ | design review, design notes |
 | tests/ | pytest, cases/, fixtures/, faults/ |
