@@ -63,7 +63,7 @@ The table gives each row's figures at the three corners.
 | mod_swing | the same, schematic | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
 | power_tt | power from every supply and reference, extracted | at most 12 mW | 7.41 | (4.27) | (13.02) | H | met |
 | ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 73.6 | 82.4 | 63.5 | H | met |
-| ota2_pm | ota2 phase margin, lower phase | at least 60 deg | 95.1 | 103.8 | 87.7 | H | met |
+| ota2_pm | ota2 phase margin, lower phase, ota2 schematic | at least 60 deg | 95.1 | 103.8 | 87.7 | H | met |
 | cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 50.1 | 60.3 | 46.3 | H | met |
 | ota_settle | full DAC step to 0.1 % from the ph2 edge, stage extracted, fingers merged | at most 30 ns | 15.22 | 26.30 | 11.50 | H | met |
 | stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 15.22 | 28.26 | 11.42 | H | met |
