@@ -475,8 +475,13 @@ numerical and not a drift of the figures in one direction. Bench fs
 therefore does not yet run at a tolerance that holds at every corner. The
 half tolerance took 10 to 13 CPU minutes a sample beside the sign-off's
 runs, within the 15 of the bench's budget, and is the next setting to
-check, against a rerun at a quarter. The row fs_tolerance_check stays in
-signoff/pending.
+check, against a rerun at a quarter. A trial copy of the bench with its
+tolerance scaled by a quarter (reltol 7.5e-5, trtol 1.75, ss_cold,
+commit 5349120, run beside the sign-off at low priority) read samples 1 and
+2 at 43.20 and 43.71 dB of image ratio and 39.48 and 41.31 dB of supply
+rejection, within 0.37 dB of the half tolerance, in 15.8 and 17.1 CPU
+minutes. Samples 3 and 4 were not finished. The row fs_tolerance_check
+stays in signoff/pending.
 
 6. Capacitor ratios
 ===================
