@@ -116,7 +116,7 @@ tolerance beside it for its last 45 minutes. That is against the budget of
 200 CPU minutes, and the modulator bench breaks the limit of 30 for one
 simulation (design notes 7.4 to 7.6). Both configurations ran side by side,
 and signoff/stage1.toml ended SIGNOFF PASS. Run I, the same on commit
-5349120 with nothing beside it, gave every figure of run H again to the
+5349120 with a low-priority trial of bench fs beside it, gave every figure of run H again to the
 last digit, ended SIGNOFF OPEN for hoaquad and SIGNOFF PASS for stage1, and
 took 358 CPU minutes and 69.3 minutes of wall time.
 
