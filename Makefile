@@ -31,18 +31,22 @@ test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole and side by side, because the drawn
-# stage's checks would otherwise wait for the modulator runs. Each log is
-# printed when all are done, then the open rows.
-CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+# stage's checks would otherwise wait for the modulator runs, and the
+# amplifier margins at the worst crossed corner (signoff/crossed/margins.toml),
+# whose rows are the project's own. Each log is printed when all are done,
+# then the open rows.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml)) signoff/crossed/margins.toml
 
 signoff: setup netlists layout pex
-	@for name in $(CONFIGS); do \
-	    echo "signoff run signoff/$$name.toml, log in build/$$name.signoff.log"; \
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, log in build/$$name.signoff.log"; \
 	    rm -f build/$$name.signoff.status; \
-	    ( $(SIGNOFF) run signoff/$$name.toml > build/$$name.signoff.log 2>&1; \
+	    ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; \
 	      echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
-	status=0; for name in $(CONFIGS); do \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    cat build/$$name.signoff.log; \
 	    test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
 	done; \
@@ -62,13 +66,18 @@ mod: setup netlists layout pex
 
 # Crossed corners of the block benches, outside CI. Every corner of a bench
 # goes in one call, because two calls of one bench share one run folder.
-CROSSED         := ss_hv_cold,ss_lv_hot,ff_lv_hot,ff_hv_cold,ss_cold_rclo,ff_hot_rchi,sf_tt,fs_tt
+# The amplifier benches simulate the drawn stage, and also run at every
+# crossing of supply and temperature with the locked corners' passives.
+CROSSED         ?= ss_hv_cold,ss_lv_hot,ff_lv_hot,ff_hv_cold,ss_cold_rclo,ff_hot_rchi,sf_tt,fs_tt
+SUPPLY_CROSSED  := ff_hv_cold_lo,ff_lv_cold_lo,ff_lv_hot_lo,ss_hv_cold_hi,ss_hv_hot_hi,ss_lv_hot_hi,tt_hv_cold,tt_hv_hot,tt_lv_cold,tt_lv_hot
 CROSSED_BENCHES ?= switch cmp clkgen dacdrv startup ota_loop ota_step
 
-crossed: setup netlists
+crossed: setup netlists layout pex
 	@mkdir -p build/crossed; status=0; \
 	for bench in $(CROSSED_BENCHES); do \
-	    $(SIGNOFF) sim signoff/crossed/crossed.toml $$bench --corner $(CROSSED) -j 3 \
+	    corners=$(CROSSED); \
+	    case $$bench in ota_loop|ota_step) corners=$$corners,$(SUPPLY_CROSSED);; esac; \
+	    $(SIGNOFF) sim signoff/crossed/crossed.toml $$bench --corner $$corners -j 3 \
 	        --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || status=1; \
 	    cat build/crossed/$$bench.log; \
 	done; exit $$status

@@ -10,6 +10,7 @@ import numpy
 from hoaquad.benches import fs
 from hoaquad.benches.run import PERIOD, ROOT, START, command, report, simulate
 from hoaquad.ngspice import read_wrdata
+from hoaquad.netlist import definition
 
 CYCLE      = 12        # the cycle whose phase 2 dumps the flipped decision
 NEVER      = 1000000   # a cycle index beyond every record
@@ -38,23 +39,7 @@ CURRENT   = f"@m.{INSTANCE}.{AMPLIFIER}.{OUTPUT[0]}.m{OUTPUT[1]}[id]"
 
 def subcircuit(text, name):
     """Instance lines of the first definition of name, which is the one ngspice keeps."""
-    lines = []
-    for line in text.lower().splitlines():
-        line = line.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    body = None
-    for line in lines:
-        words = line.split()
-        if body is None and words[:2] == [".subckt", name]:
-            body = []
-        elif body is not None and words[0] == ".ends":
-            return body
-        elif body is not None:
-            body.append(words)
-    raise ValueError(f"no subcircuit {name} in the netlist")
+    return definition(text, name)[1]
 
 
 def probes(text):
