@@ -483,6 +483,119 @@ rejection, within 0.37 dB of the half tolerance, in 15.8 and 17.1 CPU
 minutes. Samples 3 and 4 were not finished. The row fs_tolerance_check
 stays in signoff/pending.
 
+5.18 Phase-1 margin of ota1 in its own stage
+--------------------------------------------
+
+Bench ota_loop read ota1 in fixtures that gave Cd, Cc and Cg each a pair
+of switches to an ideal node. In sc1 the top plates of a rail's Cs, Cdac,
+Cd, Cc and trim units share one node, which a single switch ties to VCM in
+phase 1, so the amplifier output sees its sampling capacitors through one
+switch and a node loaded by several picofarads. That load is stiffer at
+the phase-1 crossover, near 330 MHz at ff_hot. The bench now holds both
+stages, the first from its merged extraction, with the phases held static,
+and breaks one amplifier at a time at its input-pair gates. On the
+amplifier of commit 8cbff23 ota1 kept 67.76, 84.96 and 58.85 degrees in
+phase 1 at tt, ss_cold and ff_hot, against 73.6, 82.4 and 63.5 in the
+fixture, and 57.62 degrees at ff, 1.98 V, -40 C with low res and cap
+(`signoff sim` of ota_loop in signoff/hoaquad.toml and
+signoff/crossed/crossed.toml on that commit). Phase 2 kept 97 degrees or
+more. ota2 in sc2 read 81.52, 97.64 and 74.72 degrees, against 95.1, 103.8
+and 87.7 in its fixture, whose Cc was a 1 um plate.
+
+Three failures were met in building the bench. Held through 1 Gohm to the
+VCM pin, which sits behind 1 kohm, the summing nodes let the operating
+point fall into the state of note 5.12, with every output near ground and
+VCM pulled to 0.68 V, so every loop read 0 dB. The summing nodes are now
+tied to a stiff 0.9 V source through 1e12 H, a short at DC and above
+1e13 ohm from the sweep's first point. ngspice's alter set only the first
+parameter of a line, so the n-side injections stayed in phase with the
+p side and excited the common mode alone. Each parameter now has a line of
+its own, and a test of the control block checks it. Each AC run recomputes
+the operating point, which took most of the 4.8 CPU minutes of the first
+version, so the second stage, a schematic whose Q rail copies its I rail,
+is measured on its I amplifier only (3.5 CPU minutes at tt).
+
+The margin was mended in the compensation, by trials on the merged
+extraction with the sizes edited in its netlist (2026-12-22, phase-1
+margin of the I amplifier, settling from bench ota_step's deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot (deg)
+     - ff, 1.98 V, -40 C, low res and cap (deg)
+     - settling at ss_cold (ns)
+   * - none
+     - 58.85
+     - 57.64
+     - 26.30
+   * - Miller capacitor 20 um square
+     - 61.93
+     -
+     - 27.92
+   * - Miller capacitor 21 um square
+     - 64.85
+     -
+     -
+   * - nulling resistor 4 um
+     - 59.04
+     -
+     - 27.14
+   * - Miller capacitor 20 um, nulling resistor 4 um
+     - 61.54
+     -
+     - 28.92
+   * - output stage 1.2 times wider
+     - 59.87
+     -
+     -
+   * - output current 1.5 times (replica 60 uA)
+     - 61.79
+     - 60.96
+     - 26.88
+   * - output current twice (replica 80 uA)
+     - 63.38
+     - 62.86
+     - 27.14
+   * - output current twice, nulling resistor 2.5 um
+     - 63.09
+     - 62.48
+     - 26.72
+   * - output current twice, nulling resistor 2 um
+     - 61.42
+     - 60.86
+     - 26.32
+
+A larger Miller capacitor lowers the phase-1 crossover but slows the
+phase-2 settling in proportion, and stage1_settle, on Magic's separate
+fingers, had only 1.7 ns to spare at ss_cold. A longer nulling resistor
+raises the crossover with its zero and gains little. Wider output devices
+add their gate capacitance to the first-stage output. Twice the output
+current raises gm2 and the output pole without that capacitance, and the
+shorter nulling resistor keeps the zero, which moves with 1/gm2, where the
+phase-2 settling wants it. The replica sources MB4 and MPB5 now carry
+80 uA with eight fingers each, so the output stage carries about 770 uA a
+side at tt, and the nulling resistor is 2.5 um long.
+
+Widening MB4 and MPB5 in the layout moved MN9, MN10 and the fold sources
+outward, and the first-stage output and sink routes then crossed the VCM
+switch column (LVS: o1p and snkp on vcm). MB1 moved to the right of the
+tail and MPB6 to the left of MPD, which keeps both rows as wide as before.
+The stage is still 673.95 um by 380.30 um, and signoff/stage1.toml passed
+its DRC and LVS on it.
+
+On the mended amplifier (`signoff sim`, 2026-12-22, the circuits of the
+commit that carries this note, extracted stage) bench ota_loop read ota1
+at 73.49, 88.52 and 63.14 degrees in phase 1 at tt, ss_cold and ff_hot,
+ota2 at 81.52, 97.64 and 74.72 degrees, the common-mode loops at 55.59,
+63.68 and 49.79 degrees and an output-stage quiescent current of 767, 445
+and 1310 uA a side. Bench ota_step settled in 15.56, 26.72 and 11.56 ns
+on the merged extraction, and row stage1_settle read 28.24 ns at ss_cold
+on Magic's separate fingers. At the eighteen crossed corners of section 8
+the lowest phase-1 margin of ota1 is 62.52 degrees, at ff, 1.98 V, -40 C
+with low res and cap, where the row of signoff/crossed/margins.toml holds.
+
 6. Capacitor ratios
 ===================
 

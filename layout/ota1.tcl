@@ -7,7 +7,7 @@
 # ======================================================================
 
 set cm_side    19.0     ;# CM1 CM2, square
-set rz_l       3.0      ;# RZ1 RZ2, res_high_po 1.41 um wide
+set rz_l       2.5      ;# RZ1 RZ2, res_high_po 1.41 um wide
 set cls_side   20.0     ;# CLS1 CLS2, square
 set crl_side   20.0     ;# CRL1 CRL2, square
 set sln_w      2.0      ;# refresh switches, NMOS
@@ -31,7 +31,7 @@ set bias {
     MB0   nfet_01v8      ibias ibias 2    1    1
     MB1   nfet_01v8      vbp   ibias 2    1    1
     MB2   nfet_01v8      vbcp  ibias 2    1    1
-    MB4   nfet_01v8      vbpo  ibias 2    1    4
+    MB4   nfet_01v8      vbpo  ibias 2    1    8
     MNB3  nfet_01v8      vbcn  vbcn  1    3.5  1
     MNB5  nfet_01v8      vbno  vbno  1.5  0.25 4
     MNB6  nfet_01v8      vcmb  vcmb  0.8  0.75 2
@@ -40,7 +40,7 @@ set bias {
     MPB2  pfet_01v8_lvt  vbcp  vbcp  0.85 0.6  1
     MPB3  pfet_01v8      vbcn  vbp   8    1    1
     MPB4  pfet_01v8      vbpo  vbpo  2    0.15 4
-    MPB5  pfet_01v8      vbno  vbp   8    1    4
+    MPB5  pfet_01v8      vbno  vbp   8    1    8
     MPB6  pfet_01v8      vcmb  vbp   8    1    1
     MPD   pfet_01v8      cmg   cmg   10   0.5  2
 }
@@ -570,12 +570,12 @@ set npgap 2.2
 set yN2 3.0
 nmos MT nfet_01v8 $tail_w 1 $tail_nf 0 c $yN2 b 0
 set xl [ring MT l]
-foreach name {MC MB4 MB2 MB1} {
+foreach name {MC MB4 MB2} {
     bdev $name [expr {$xl - $gap}] r $yN2 b
     set xl [ring $name l]
 }
 set xr [ring MT r]
-foreach name {MB0 MNB3 MNB5 MNB6} {
+foreach name {MB0 MNB3 MNB5 MNB6 MB1} {
     bdev $name [expr {$xr + $gap}] l $yN2 b
     set xr [ring $name r]
 }
@@ -631,12 +631,12 @@ set yP1b [expr {$yP2 + $gap}]
 bdev MPD 0 c $yP1b b
 set yP1 [top MPD]
 set xl [ring MPD l]
-foreach name {MPB3 MPB1} {
+foreach name {MPB3 MPB1 MPB6} {
     bdev $name [expr {$xl - $gap}] r $yP1 t
     set xl [ring $name l]
 }
 set xr [ring MPD r]
-foreach name {MPB5 MPB6} {
+foreach name {MPB5} {
     bdev $name [expr {$xr + $gap}] l $yP1 t
     set xr [ring $name r]
 }

@@ -59,24 +59,24 @@ C {lab_pin.sym} 180 1200 0 0 {name=l26 lab=vbcn}
 C {lab_pin.sym} 220 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l28 lab=vss}
 T {weak diode, sets sink drains near 0.3 V} 260 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MB4 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MB4 L=1 W=16 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l29 lab=vbpo}
 C {lab_pin.sym} 180 1400 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 220 1430 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l32 lab=vss}
-T {40 uA into the output PMOS replica, stiff enough to refresh CRL} 260 1390 0 0 0.2 0.2 {}
+T {80 uA into the output PMOS replica: the output stage's current, 10x, sets the phase-1 margin at ff, 1.98 V, -40 C} 260 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPB4 L=0.15 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 180 1600 0 0 {name=l34 lab=vbpo}
 C {lab_pin.sym} 220 1630 0 0 {name=l35 lab=vbpo}
 C {lab_pin.sym} 220 1600 0 0 {name=l36 lab=vdda}
 T {replica, four fingers of MPO} 260 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPB5 L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPB5 L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 180 1800 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 220 1830 0 0 {name=l39 lab=vbno}
 C {lab_pin.sym} 220 1800 0 0 {name=l40 lab=vdda}
-T {40 uA into the output NMOS replica, stiff enough to refresh CRL} 260 1790 0 0 0.2 0.2 {}
+T {80 uA into the output NMOS replica, as MB4} 260 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNB5 L=0.25 W=6 nf=4 mult=1 ad=0.87 as=1.305 pd=7.16 ps=10.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=vbno}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=vbno}
@@ -209,16 +209,16 @@ C {lab_pin.sym} 1380 200 0 0 {name=l126 lab=ngn}
 C {lab_pin.sym} 1420 230 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l128 lab=vss}
 T {output NMOS behind the level shift, fingers match the replica} 1460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RZ1 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RZ1 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l129 lab=o1p}
 C {lab_pin.sym} 1400 430 0 0 {name=l130 lab=zp}
 C {lab_pin.sym} 1380 400 0 0 {name=l131 lab=vss}
-T {nulling resistor, zero on the phase-1 output pole, length set by the phase-1 margin at ff_hot} 1460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RZ2 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor, zero on the phase-1 output pole, shortened with the output current so that the phase-2 settling at ss_cold holds} 1460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RZ2 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l132 lab=o1n}
 C {lab_pin.sym} 1400 630 0 0 {name=l133 lab=zn}
 C {lab_pin.sym} 1380 600 0 0 {name=l134 lab=vss}
-T {nulling resistor, zero on the phase-1 output pole, length set by the phase-1 margin at ff_hot} 1460 590 0 0 0.2 0.2 {}
+T {nulling resistor, zero on the phase-1 output pole, shortened with the output current so that the phase-2 settling at ss_cold holds} 1460 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=CM1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l135 lab=zp}
 C {lab_pin.sym} 1400 830 0 0 {name=l136 lab=outp}
