@@ -596,6 +596,24 @@ on Magic's separate fingers. At the eighteen crossed corners of section 8
 the lowest phase-1 margin of ota1 is 62.52 degrees, at ff, 1.98 V, -40 C
 with low res and cap, where the row of signoff/crossed/margins.toml holds.
 
+CI run J (commit 6a84a8c) gave the same amplifier figures and shows what
+the current costs and moves elsewhere. Power at tt rose from 7.41 to
+10.40 mW against the 12 mW of power_tt, and the same bench prints 18.08
+mW at ff_hot (13.02 before). The largest integrator output fell from
+0.723 to 0.568 V at ss_cold, so row mod_swing is met (0.465 and 0.433 V
+at tt and ff_hot), though not with the plan's 15 % of margin. The image
+ratio reads 41.24 dB at its lowest (ff_hot sample 1, 41.37 before). The
+lowest supply rejection fell from 38.45 to 34.80 dB, in ss_cold sample 3,
+0.80 dB above the 34 dB of fs_psrr, while the other ss_cold samples read
+38.99 to 43.16 dB. Which path of the output stage carries the extra
+coupling in that sample has not been traced. Samples 1 to 3 of ss_cold
+were rerun at half the time-step tolerance (`signoff sim
+signoff/tolerance/tolerance.toml fs --corner ss_cold --samples 3`, on the
+same circuits): sample 3 read 35.16 dB of supply rejection and 43.01 dB
+of image ratio, within 0.36 dB of run J, while samples 1 and 2 moved by
+1.27 and 1.44 dB in supply rejection (41.75 and 44.60 dB) and by 0.71 and
+1.26 dB in image ratio. Each took 8.8 to 9.1 CPU minutes.
+
 6. Capacitor ratios
 ===================
 
@@ -964,6 +982,144 @@ of commit 79d2f01) now settle in 16.5 and 20.0 ns. Every other case met its rows
 the common-mode loop at fs 1.8 V 27 C, the smallest margin is the clock
 non-overlap at ff 1.98 V -40 C (1.14 ns against 1 ns). Each ota_step case
 took 5.0 to 5.8 CPU minutes.
+
+Since commit 8cbff23 the amplifier benches hold the drawn stage from its
+merged extraction and also run at every crossing of supply and
+temperature with tt, ss and ff, with the passives of the locked corner of
+the same transistors. The table below is `signoff sim
+signoff/crossed/crossed.toml` of ota_loop and of ota_step with every
+corner of `make crossed`, run on 2026-12-22 on the circuits of commit
+6a84a8c, whose ota1 carries the output current of note 5.18. ota1
+is read in its own stage with stage 2 as its load, ota2 on its schematic
+in sc2, and the settling is bench ota_step's. The switch, cmp, clkgen,
+dacdrv and startup benches were not run again, because their circuits did
+not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - ota1, phase 1 (deg)
+     - ota1, phase 2 (deg)
+     - ota2, lower phase (deg)
+     - common mode, lowest (deg)
+     - ota_step, settling (ns)
+   * - ss 1.98 V -40 C
+     - 73.8
+     - 106.2
+     - 80.5
+     - 56.5
+     - 14.4
+   * - ss 1.62 V 85 C
+     - 81.0
+     - 118.4
+     - 90.6
+     - 49.0
+     - 19.1
+   * - ff 1.62 V 85 C
+     - 74.6
+     - 105.6
+     - 82.5
+     - 56.2
+     - 17.4
+   * - ff 1.98 V -40 C
+     - 66.2
+     - 100.4
+     - 77.0
+     - 61.3
+     - 14.9
+   * - ss 1.62 V -40 C, res and cap low
+     - 78.1
+     - 115.6
+     - 91.5
+     - 52.6
+     - 19.1
+   * - ff 1.98 V 85 C, res and cap high
+     - 70.7
+     - 102.1
+     - 82.7
+     - 61.1
+     - 19.6
+   * - sf 1.8 V 27 C
+     - 74.9
+     - 106.7
+     - 82.2
+     - 59.1
+     - 15.9
+   * - fs 1.8 V 27 C
+     - 72.4
+     - 104.5
+     - 81.2
+     - 49.8
+     - 15.3
+   * - ff 1.98 V -40 C, res and cap low
+     - 62.5
+     - 99.1
+     - 73.0
+     - 56.3
+     - 11.2
+   * - ff 1.62 V -40 C, res and cap low
+     - 73.0
+     - 104.1
+     - 77.4
+     - 56.1
+     - 13.8
+   * - ff 1.62 V 85 C, res and cap low
+     - 70.8
+     - 105.1
+     - 79.3
+     - 50.3
+     - 13.4
+   * - ss 1.98 V -40 C, res and cap high
+     - 76.9
+     - 106.8
+     - 83.1
+     - 61.7
+     - 18.2
+   * - ss 1.98 V 85 C, res and cap high
+     - 76.7
+     - 107.3
+     - 85.4
+     - 55.1
+     - 18.9
+   * - ss 1.62 V 85 C, res and cap high
+     - 85.4
+     - 118.7
+     - 93.2
+     - 56.0
+     - 23.5
+   * - tt 1.98 V -40 C
+     - 69.1
+     - 102.5
+     - 77.8
+     - 59.1
+     - 14.5
+   * - tt 1.98 V 85 C
+     - 69.8
+     - 103.2
+     - 80.3
+     - 52.9
+     - 15.0
+   * - tt 1.62 V -40 C
+     - 81.7
+     - 111.9
+     - 86.2
+     - 59.5
+     - 19.1
+   * - tt 1.62 V 85 C
+     - 78.3
+     - 110.9
+     - 86.0
+     - 53.4
+     - 17.8
+
+Every case meets its rows. The smallest margins are ota1's 62.5 degrees at
+ff 1.98 V -40 C with low res and cap, which signoff/crossed/margins.toml
+holds in CI, and the common-mode loop's 49.0 degrees at ss 1.62 V 85 C.
+The slowest settling is 23.5 ns at ss 1.62 V 85 C with high res and cap.
+Each ota_loop case took 3.1 to 7.0 CPU minutes and each ota_step case 4.1
+to 5.6, three at a time.
 
 9. Drawn first stage
 ====================
@@ -1622,3 +1778,9 @@ at their lowest. Their pending rows are removed. mod_swing reads 0.723 V
 at ss_cold (note 7.7) and stays open with swing_margin. fs_time_steps is
 replaced by fs_tolerance_check (note 5.17), and cpu_budget now stands at
 376 CPU minutes.
+
+CI run J (commit 6a84a8c), with the output current of note 5.18, met
+mod_swing: 0.465, 0.568 and 0.433 V at tt, ss_cold and ff_hot. Its pending
+row is removed, and swing_margin stays open at 0.568 V. fs_psrr reads
+34.80 dB at its lowest (note 5.18), and cpu_budget stands at 369 CPU
+minutes.

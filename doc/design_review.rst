@@ -334,6 +334,13 @@ extracted netlist or the bench code. The table gives what covers each.
      - The shields of T1, the SNDR printed by bench mod and the extracted
        I/Q terms in the model.
      - Not covered yet (later work with the shields of T1 and the model).
+   * - T10
+     - high
+     - Inside its drawn stage ota1 kept 57.6 degrees in phase 1; the
+       bench's fixture load had read 63.5.
+     - Output-stage current doubled, nulling resistor 2.5 um (design note
+       5.18).
+     - Bench ota_loop inside both stages; row ota_pm_ff_hv_cold.
 
 5. Review of the third phase
 ============================

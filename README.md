@@ -39,17 +39,18 @@ held to, the corner, whether it comes from the schematic, the model or an
 extracted layout, and the run that made it. Figures not met stay in
 signoff/pending.
 
-Run H is `bash .ci/run` on a fresh clone of commit 4f780fa of 2026-12-21,
-with an empty HOME and a read-only copy of the shared documents beside it,
-on this project's host (8 cores). It holds the present circuits and
-benches: the drawn first stage and its amplifier from their extraction
-with the fingers of each transistor merged (design note 9.5), the drawn
-bias cell from its extraction, and the first-stage benches with their
-phases and DAC gates driven by the bench (design note 9.11). Row
-stage1_settle runs in the drawn stage's own configuration on Magic's
-separate fingers. Run M is bench mod on commit 1b22f35 of 2026-12-20 on the
-schematic (leaf netlists from xschem, junction areas on every transistor,
-estimated wire loads on the long nets of the upper levels). No figure
+Run J is `bash .ci/run` on a fresh clone of commit 6a84a8c of 2026-12-22,
+with an empty HOME and nothing beside it, on this project's host (8
+cores). It holds the present circuits and benches: the drawn first stage
+and its amplifier from their extraction with the fingers of each
+transistor merged (design note 9.5), the drawn bias cell from its
+extraction, the first-stage benches with their phases and DAC gates
+driven by the bench (design note 9.11), and each amplifier's loop read
+inside both stages (design note 5.18). Row stage1_settle runs in the
+drawn stage's own configuration on Magic's separate fingers. Run M is
+bench mod on commit 1b22f35 of 2026-12-20 on the schematic (leaf
+netlists from xschem, junction areas on every transistor, estimated wire
+loads on the long nets of the upper levels). No figure
 comes from the model yet. Rows marked open are listed in signoff/pending
 with their reasons.
 
@@ -57,19 +58,19 @@ The table gives each row's figures at the three corners.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
-| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz, extracted | -7.5 to -4.5 dBFS | -5.87 | -5.69 | -6.05 | H | met |
+| mod_tone_tt, mod_tone | signal bin, -6 dBFS tone at 4.9258 MHz, extracted | -7.5 to -4.5 dBFS | -5.83 | -5.63 | -6.09 | J | met |
 | mod_tone_tt, mod_tone | the same, schematic | -7.5 to -4.5 dBFS | -6.03 | -5.94 | -6.17 | M | met |
-| mod_swing | largest integrator output, differential, extracted | at most 0.6 V | 0.461 | 0.723 | 0.466 | H | open |
+| mod_swing | largest integrator output, differential, extracted | at most 0.6 V | 0.465 | 0.568 | 0.433 | J | met |
 | mod_swing | the same, schematic | at most 0.6 V | 0.506 | 0.459 | 0.474 | M | met |
-| power_tt | power from every supply and reference, extracted | at most 12 mW | 7.41 | (4.27) | (13.02) | H | met |
-| ota_pm | ota1 phase margin, lower phase, ota1 extracted | at least 60 deg | 73.6 | 82.4 | 63.5 | H | met |
-| ota2_pm | ota2 phase margin, lower phase, ota2 schematic | at least 60 deg | 95.1 | 103.8 | 87.7 | H | met |
-| cmfb_pm | common-mode loops, lowest, ota1 extracted | at least 45 deg | 50.1 | 60.3 | 46.3 | H | met |
-| ota_settle | full DAC step to 0.1 % from the ph2 edge, stage extracted, fingers merged | at most 30 ns | 15.22 | 26.30 | 11.50 | H | met |
-| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 15.22 | 28.26 | 11.42 | H | met |
-| bias_start | bias current after a slow ramp, over on state, bias extracted | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | H | met |
-| fs_image | first stage, image at mid-code, 5 samples, extracted | at least 40 dB | 42.42 to 42.68 | 41.67 to 44.57 | 41.37 to 41.47 | H | met |
-| fs_psrr | first stage, 4.55 MHz one-rail input over VDDA, 5 samples, extracted | at least 34 dB | 44.95 to 51.69 | 38.45 to 42.22 | 44.74 to 49.58 | H | met |
+| power_tt | power from every supply and reference, extracted | at most 12 mW | 10.40 | (5.93) | (18.08) | J | met |
+| ota_pm | ota1 phase margin, lower phase, in the drawn stage with stage 2 as its load, stage extracted | at least 60 deg | 73.49 | 88.52 | 63.14 | J | met |
+| ota2_pm | ota2 phase margin, lower phase, in sc2 with the drawn stage before it, stage 2 schematic | at least 60 deg | 81.52 | 97.64 | 74.72 | J | met |
+| cmfb_pm | common-mode loops of ota1 and ota2 in their stages, lowest, stage 1 extracted | at least 45 deg | 55.59 | 63.68 | 49.79 | J | met |
+| ota_settle | full DAC step to 0.1 % from the ph2 edge, stage extracted, fingers merged | at most 30 ns | 15.56 | 26.72 | 11.56 | J | met |
+| stage1_settle | the same on the drawn stage's own extraction | at most 30 ns | 15.56 | 28.24 | 11.50 | J | met |
+| bias_start | bias current after a slow ramp, over on state, bias extracted | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | J | met |
+| fs_image | first stage, image at mid-code, 5 samples, extracted | at least 40 dB | 42.38 to 42.62 | 42.65 to 46.04 | 41.24 to 41.44 | J | met |
+| fs_psrr | first stage, 4.55 MHz one-rail input over VDDA, 5 samples, extracted | at least 34 dB | 45.45 to 55.58 | 34.80 to 43.16 | 44.62 to 52.28 | J | met |
 | model_irr, model_sndr, model_agree | model rows | see limits | | | | | open, not built |
 | logic_bench, logic_reset, flow_* | control logic rows | see limits | | | | | open, not built |
 
@@ -82,51 +83,57 @@ amplifier (design note 9.11). The supply rejection is referred to a 20 mV
 differential tone on the I rail alone, read with both sequences, which
 gives 6.06 dB less output than the complex tone of the earlier runs
 (design note 5.17). Every first-stage sample passed the bench's premise
-check. Bench fs runs at reltol 3e-4 and the default truncation tolerance,
-and the rerun of the worst samples at half that tolerance is recorded in
-design note 5.17: at tt and ff_hot the worst samples agree within 0.30 dB,
-but at ss_cold the lowest supply rejection moved by 0.91 dB and the lowest
-image ratio by 1.28 dB, so the tolerance is not yet shown to hold
-(fs_tolerance_check in signoff/pending). With the phases driven by the
-bench, the supply rejection at tt reads 2.3 dB higher than with the clock
-generator in the deck, most of it from the later phase instants
-(fs_bench_phases in signoff/pending). The largest integrator output reads
-0.723 V at ss_cold, over the limit, on the second stage's I output, where
-CI run G of commit c438e0a read 0.609 V with the bias cell from its schematic (design note
-7.7). The peak of one record moves by more than 0.1 V with the bitstream,
-and the plan's rescaling for 15 % of margin is not done (mod_swing and
-swing_margin).
+check. Bench fs runs at reltol 3e-4 and the default truncation tolerance.
+The rerun of the worst samples of CI run H (commit 4f780fa, the
+amplifier before design note 5.18) at half that tolerance (design note
+5.17) agreed within 0.30 dB at tt and ff_hot, but at ss_cold the
+lowest supply rejection moved by 0.91 dB and the lowest image ratio by
+1.28 dB, so the tolerance is not yet shown to hold (fs_tolerance_check in
+signoff/pending). On the present amplifier the lowest ss_cold sample of
+run J, sample 3, read 35.16 dB of supply rejection at half tolerance
+against 34.80 dB, while samples 1 and 2 moved by 1.27 and 1.44 dB (design
+note 5.18). With the phases driven by the bench, the
+supply rejection at tt reads 2.3 dB higher than with the clock generator
+in the deck, most of it from the later phase instants (fs_bench_phases in
+signoff/pending). The largest integrator output reads 0.568 V at ss_cold,
+on the second stage's Q output. The peak of one record moves by more than
+0.1 V with the bitstream (0.723 V at ss_cold in run H), and the plan's
+rescaling for 15 % of margin is not done (swing_margin in signoff/pending).
 
-Bench ota_loop on the extracted ota1 printed, in run H, the output-stage
-quiescent current (391, 213 and 725 uA per side at tt, ss_cold and
-ff_hot), the phase-2 crossover (101, 171 and 125 MHz), the DC gain
-(79.7, 79.1 and 71.2 dB) and the settling of its phase-2 fixture after a
-DAC-like step (11.8, 22.4 and 9.4 ns). Bench ota_step printed the ph2
-edge 4.55 ns after the start of the falling CLK edge, a step of 297.9,
-299.3 and 296.8 mV, the level-shift error (-0.34, -0.37 and -2.78 mV) and
-the output nfet current (413, 213 and 767 uA) at the measured cycle.
+The three margins are also held at ff, 1.98 V, -40 C with low res and
+cap, the crossing where ota1's margin is lowest (design note 8), by
+signoff/crossed/margins.toml in CI: ota1 62.52, ota2 72.98 and the
+common-mode loops 56.32 degrees in run J. Bench ota_loop also printed, in
+run J, the output-stage quiescent current of ota1 in its fixture (767,
+445 and 1310 uA per side at tt, ss_cold and ff_hot), ota1's phase-2
+crossover in its stage (107, 129 and 131 MHz), its DC gain (80.2, 79.3
+and 75.6 dB) and the settling of its phase-2 fixture after a DAC-like
+step (13.5, 24.7 and 10.1 ns). Bench ota_step printed the ph2 edge 4.55
+ns after the start of the falling CLK edge, a step of 298.2, 299.5 and
+296.3 mV, the level-shift error (-1.15, -1.44 and -3.97 mV) and the
+output nfet current (802, 447 and 1367 uA) at the measured cycle.
 
-The sign-off does not meet its CPU budget. In run H each command bench
-printed its CPU minutes: the modulator 60.3, 63.1 and 56.9 at tt, ss_cold
-and ff_hot, a first-stage sample 7.3 to 9.8, ota_step 4.7 to 4.9 a corner
-with the fingers merged and 11.7 on the drawn stage's own extraction, and
-ota_loop 2.4 to 3.3. Run H took 376 CPU minutes of user time and 74.4
-minutes of wall time on 8 cores, with up to six reruns of bench fs at half
-tolerance beside it for its last 45 minutes. That is against the budget of
-200 CPU minutes, and the modulator bench breaks the limit of 30 for one
-simulation (design notes 7.4 to 7.6). Both configurations ran side by side,
-and signoff/stage1.toml ended SIGNOFF PASS. Run I, the same on commit
-5349120 with a low-priority trial of bench fs beside it, gave every figure of run H again to the
-last digit, ended SIGNOFF OPEN for hoaquad and SIGNOFF PASS for stage1, and
-took 358 CPU minutes and 69.3 minutes of wall time.
+The sign-off does not meet its CPU budget. In run J each command bench
+printed its CPU minutes: the modulator 52.9, 55.4 and 50.3 at tt, ss_cold
+and ff_hot, a first-stage sample 7.8 to 8.9, ota_step 4.4 to 5.7 a corner
+with the fingers merged and 11.8 to 12.4 on the drawn stage's own
+extraction, and ota_loop 5.0 to 5.6, and 6.1 at the crossing of
+signoff/crossed/margins.toml. Run J took 369 CPU minutes of user time and
+63.9 minutes of wall time on 8 cores, with nothing else running. That is
+against the budget of 200 CPU minutes, and the modulator bench breaks the
+limit of 30 for one simulation (design notes 7.4 to 7.6). The three
+configurations ran side by side. signoff/stage1.toml and
+signoff/crossed/margins.toml ended SIGNOFF PASS. signoff/hoaquad.toml
+ended SIGNOFF FAIL, because row mod_swing, met in run J, still stood in
+signoff/pending, and the row was removed.
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
 cell wired to the wrong gate node, in its schematic and in its layout
-script) is caught by row bias_start in run H. The layout fault
+script) is caught by row bias_start in run J. The layout fault
 trim_unit_bit_line (the via of one bit-3 unit of the Q rail's Cs trim on
 the bit-2 lane, a slip that reaches both sides of the Q rail because cap1
 is placed twice) makes LVS of the drawn stage fail, and the faults check
-of signoff/stage1.toml passed on it in run H.
+of signoff/stage1.toml passed on it in run J.
 
 The spectrum below is that of the 512-point record of run M at tt (commit
 1b22f35, schematic), with a Blackman-Harris window. The notch of the
@@ -154,8 +161,10 @@ Both commands install the Python packages they need first (`make setup`),
 and `make mod` draws and extracts the first stage before it simulates it.
 While row model_agree has no figure (the model is not built), `make mod`
 draws the plot and then ends with the non-zero status of `signoff sim`.
-The block benches at the crossed corners of supply, temperature, process and
-passives run outside CI with `make crossed`, and their results are kept in
+`make check` runs signoff/hoaquad.toml, signoff/stage1.toml and
+signoff/crossed/margins.toml side by side. The block benches at the
+crossed corners of supply, temperature, process and passives run outside
+CI with `make crossed`, and their results are kept in
 the design notes. `make fs_tolerance FS_CORNERS=ss_cold FS_SAMPLES=4` reruns
 bench fs at half its tolerance for samples 1 to 4 of a corner, outside CI
 (design note 5.17). `make layout` draws the first complex stage and the
@@ -207,7 +216,7 @@ needs Magic.
 | benches/ | ngspice decks |
 | hoaquad/ | Python package: spectrum and data reading, command benches |
 | signoff/ | sign-off configuration, the copied limits, open rows |
-| signoff/crossed/ | configuration of the crossed corners, outside CI |
+| signoff/crossed/ | crossed corners: crossed.toml outside CI, margins.toml (amplifier margins at the worst crossing) in CI |
 | signoff/tolerance/ | bench fs at half tolerance, outside CI |
 | layout/ | Magic Tcl of the drawn cells |
 | doc/ | design review, design notes |
