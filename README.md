@@ -54,7 +54,10 @@ loads on the long nets of the upper levels). No figure
 comes from the model yet. Rows marked open are listed in signoff/pending
 with their reasons.
 
-The table gives each row's figures at the three corners.
+All figures are for VREFP = 1.15 V, VREFN = 0.65 V and VCM = 0.9 V, each
+driven through 1 kohm, and 0 dBFS is a complex tone whose differential
+amplitude on each rail equals VREFP - VREFN (0.5 V). The table gives each
+row's figures at the three corners.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
