@@ -605,8 +605,8 @@ at tt and ff_hot), though not with the plan's 15 % of margin. The image
 ratio reads 41.24 dB at its lowest (ff_hot sample 1, 41.37 before). The
 lowest supply rejection fell from 38.45 to 34.80 dB, in ss_cold sample 3,
 0.80 dB above the 34 dB of fs_psrr, while the other ss_cold samples read
-38.99 to 43.16 dB. Which path of the output stage carries the extra
-coupling in that sample has not been traced. Samples 1 to 3 of ss_cold
+38.99 to 43.16 dB. What in the changed amplifier lowers that sample's
+rejection has not been traced. Samples 1 to 3 of ss_cold
 were rerun at half the time-step tolerance (`signoff sim
 signoff/tolerance/tolerance.toml fs --corner ss_cold --samples 3`, on the
 same circuits): sample 3 read 35.16 dB of supply rejection and 43.01 dB

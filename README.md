@@ -128,7 +128,11 @@ limit of 30 for one simulation (design notes 7.4 to 7.6). The three
 configurations ran side by side. signoff/stage1.toml and
 signoff/crossed/margins.toml ended SIGNOFF PASS. signoff/hoaquad.toml
 ended SIGNOFF FAIL, because row mod_swing, met in run J, still stood in
-signoff/pending, and the row was removed.
+signoff/pending, and the row was removed. Run
+K, the same on commit e797760 with that row removed, gave every figure of
+run J again to the last digit but the CPU minutes, ended SIGNOFF OPEN for
+hoaquad and SIGNOFF PASS for stage1 and margins, and took 384 CPU
+minutes and 63.8 minutes of wall time with nothing else running.
 
 The planted fault startup_kick_gate (the start-up transistor of the bias
 cell wired to the wrong gate node, in its schematic and in its layout
