@@ -124,7 +124,11 @@ extraction, and ota_loop 5.0 to 5.6, and 6.1 at the crossing of
 signoff/crossed/margins.toml. Run J took 369 CPU minutes of user time and
 63.9 minutes of wall time on 8 cores, with nothing else running. That is
 against the budget of 200 CPU minutes, and the modulator bench breaks the
-limit of 30 for one simulation (design notes 7.4 to 7.6). The three
+limit of 30 for one simulation (design notes 7.4 to 7.6). Against the
+plan's budgets of each bench, stage1_settle takes more than its 5 CPU
+minutes a corner, ota_step more than 5 at tt and ss_cold, and ota_loop
+more than its 4 a run in each of its four runs, since it reads the
+amplifiers inside both stages (cpu_budget in signoff/pending). The three
 configurations ran side by side. signoff/stage1.toml and
 signoff/crossed/margins.toml ended SIGNOFF PASS. signoff/hoaquad.toml
 ended SIGNOFF FAIL, because row mod_swing, met in run J, still stood in
