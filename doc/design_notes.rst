@@ -983,8 +983,9 @@ the common-mode loop at fs 1.8 V 27 C, the smallest margin is the clock
 non-overlap at ff 1.98 V -40 C (1.14 ns against 1 ns). Each ota_step case
 took 5.0 to 5.8 CPU minutes.
 
-Since commit 8cbff23 the amplifier benches hold the drawn stage from its
-merged extraction and also run at every crossing of supply and
+Since commit 8cbff23 bench ota_loop reads the amplifiers inside both
+stages, the first from its merged extraction as bench ota_step already
+did, and both benches also run at every crossing of supply and
 temperature with tt, ss and ff, with the passives of the locked corner of
 the same transistors. The table below is `signoff sim
 signoff/crossed/crossed.toml` of ota_loop and of ota_step with every
