@@ -66,17 +66,18 @@ mod: setup netlists layout pex
 
 # Crossed corners of the block benches, outside CI. Every corner of a bench
 # goes in one call, because two calls of one bench share one run folder.
-# The amplifier benches simulate the drawn stage, and also run at every
-# crossing of supply and temperature with the locked corners' passives.
+# The amplifier and first-stage benches simulate the drawn stage, and also
+# run at every crossing of supply and temperature with the locked corners'
+# passives.
 CROSSED         ?= ss_hv_cold,ss_lv_hot,ff_lv_hot,ff_hv_cold,ss_cold_rclo,ff_hot_rchi,sf_tt,fs_tt
 SUPPLY_CROSSED  := ff_hv_cold_lo,ff_lv_cold_lo,ff_lv_hot_lo,ss_hv_cold_hi,ss_hv_hot_hi,ss_lv_hot_hi,tt_hv_cold,tt_hv_hot,tt_lv_cold,tt_lv_hot
-CROSSED_BENCHES ?= switch cmp clkgen dacdrv startup ota_loop ota_step
+CROSSED_BENCHES ?= switch cmp clkgen dacdrv startup ota_loop ota_step fs
 
 crossed: setup netlists layout pex
 	@mkdir -p build/crossed; status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	    corners=$(CROSSED); \
-	    case $$bench in ota_loop|ota_step) corners=$$corners,$(SUPPLY_CROSSED);; esac; \
+	    case $$bench in ota_loop|ota_step|fs) corners=$$corners,$(SUPPLY_CROSSED);; esac; \
 	    $(SIGNOFF) sim signoff/crossed/crossed.toml $$bench --corner $$corners -j 3 \
 	        --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1 || status=1; \
 	    cat build/crossed/$$bench.log; \

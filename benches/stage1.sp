@@ -1,4 +1,5 @@
-* stage1.sp  First complex stage with its decisions held
+* stage1.sp  First complex stage with its decisions held; its load is in
+*            stage1_load.sp or stage1_next.sp
 
 * ----------------------------------------------------------------------
 * Test conditions, stimuli off by default; period, start and the
@@ -11,6 +12,12 @@
 .param amp_vdd  = 0
 .param tstim    = {start+6*period}
 
+* A dip of the VCM source by vdip over ndip cycles from tdip, such as a
+* second stage at its rails draws through the VCM pin; none by default
+.param vdip     = 0
+.param ndip     = 4
+.param tdip     = {start+16*period}
+
 * ----------------------------------------------------------------------
 * Supplies and references; VDDA carries the ripple of the supply test
 * ----------------------------------------------------------------------
@@ -21,7 +28,7 @@ vvdda  vdda  0 sin({vdd} {amp_vdd} {fripple} {tstim} 0 0)
 vvddd  vddd  0 {vddd}
 vsrefp srefp 0 {vrefp}
 vsrefn srefn 0 {vrefn}
-vsvcm  svcm  0 {vcm}
+vsvcm  svcm  0 pwl(0 {vcm} {tdip} {vcm} {tdip+1n} {vcm-vdip} {tdip+ndip*period} {vcm-vdip} {tdip+ndip*period+1n} {vcm})
 rrefp  srefp vrefp 1k
 rrefn  srefn vrefn 1k
 rvcm   svcm  vcm   1k
@@ -140,25 +147,3 @@ xbias ib1 ib2 ib3 ib4 vdda 0 bias
 xs1   i1p i1n q1p q1n inip inin inqp inqn vrefp vrefn vcm
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb pi pib ni nib pq pqb nq nqb
 + ta0 ta1 ta2 ta3 ta4 tc0 tc1 tc2 tc3 tc4 rst ib1 ib2 vdda vddd 0 stage1
-
-* ----------------------------------------------------------------------
-* Load: the sampling network of the second stage, as drawn in sc2. Its
-* top plates see only VCM while the second-stage amplifier holds its
-* summing nodes there, so the rest of sc2 is left out.
-* ----------------------------------------------------------------------
-.subckt nextg gp gn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda
-xgn   gp bn ph1 ph1b vcm vdda swtg
-xgp   gn bp ph1 ph1b vcm vdda swtg
-xcgn  tn bn sky130_fd_pr__cap_mim_m3_1 W=10.77 L=10.77 MF=1 m=1
-xcgp  tp bp sky130_fd_pr__cap_mim_m3_1 W=10.77 L=10.77 MF=1 m=1
-xtvn  tn vcm ph1e ph1eb vcm vdda swtg4
-xtsn  tn vcm ph2e ph2eb vcm vdda swtg4
-xtvp  tp vcm ph1e ph1eb vcm vdda swtg4
-xtsp  tp vcm ph2e ph2eb vcm vdda swtg4
-xshg  bn bp ph2 ph2b vcm vdda swtg
-.ends
-
-xloadi q1p q1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
-xloadq i1n i1p vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdda nextg
-cbias3 ib3 0 10f
-cbias4 ib4 0 10f

@@ -112,12 +112,18 @@ def stage_record(image_ratio, ring=True, supply=0.0, wanted=1.0, ring_amplitude=
     return (ringing + image + ripple)[fs.SETTLING:]
 
 
-def fs_file(folder, name, record):
-    instants = fs.first_sample() + numpy.arange(fs.RECORD) * fs.PERIOD
+def fs_file(folder, name, record, cm_i=0.9, cm_q=0.9, vcm=0.9):
+    """A run's table at the held instants; a common mode or the VCM pin may be one value or one per instant."""
+    instants = fs.first_sample() + numpy.arange(len(record)) * fs.PERIOD
     time = numpy.concatenate([[instants[0] - fs.PERIOD / 4], instants, [instants[-1] + fs.PERIOD / 8]])
-    padded = numpy.concatenate([[record[0]], record, [record[-1]]])
-    write_table(folder / f"fs_{name}.txt", {"time": time, "v(i1p)": 0.9 + padded.real / 2, "v(i1n)": 0.9 - padded.real / 2,
-                                             "v(q1p)": 0.9 + padded.imag / 2, "v(q1n)": 0.9 - padded.imag / 2})
+
+    def padded(values):
+        values = numpy.broadcast_to(values, record.shape)
+        return numpy.concatenate([[values[0]], values, [values[-1]]])
+
+    x, cm_i, cm_q, vcm = padded(record), padded(cm_i), padded(cm_q), padded(vcm)
+    write_table(folder / f"fs_{name}.txt", {"time": time, "v(i1p)": cm_i + x.real / 2, "v(i1n)": cm_i - x.real / 2,
+                                             "v(q1p)": cm_q + x.imag / 2, "v(q1n)": cm_q - x.imag / 2, "v(vcm)": vcm})
 
 
 def fs_runs(folder, wanted=1.0, supply=0.0004, input_ring=0.3, supply_ring=0.3):
@@ -240,3 +246,130 @@ def test_the_transient_op_fallback_fails():
     with pytest.raises(run.SimulationError, match="did not converge"):
         run.require_dc_solution(FELL_BACK, "deck")
 
+
+
+# common modes of the outputs and the VCM pin
+def test_fs_reads_the_common_modes(tmp_path):
+    # Q rail of the input run 0.1 V low at one instant, VCM pin 50 mV low in the supply run
+    fs_runs(tmp_path)
+    dip = numpy.full(fs.RECORD, 0.9)
+    dip[17] = 0.8
+    fs_file(tmp_path, "input", stage_record(1e-3), cm_q=dip)
+    fs_file(tmp_path, "supply", stage_record(None, wanted=0, supply=0.0004), vcm=numpy.where(numpy.arange(fs.RECORD) == 30, 0.85, 0.9))
+    values = fs.figures(tmp_path)
+    assert values["cm_low_v"] == pytest.approx(0.8, abs=1e-9)
+    assert values["cm_high_v"] == pytest.approx(0.9, abs=1e-9)
+    assert values["vcm_low_v"] == pytest.approx(0.85, abs=1e-9)
+    assert values["vcm_high_v"] == pytest.approx(0.9, abs=1e-9)
+    # the figures are those of the untouched runs
+    assert values["image_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_fs_common_mode_is_the_mean_of_both_outputs(tmp_path):
+    # a differential output of 0.6 V about 0.7 V: the common mode is 0.7 V, not an output's 0.4 or 1.0 V
+    fs_runs(tmp_path)
+    fs_file(tmp_path, "off", numpy.full(fs.RECORD, 0.6 + 0.6j), cm_i=0.7, cm_q=0.75)
+    values = fs.common_modes({"off": fs.held_values(tmp_path, "off", fs.RECORD)})
+    assert values["cm_low_v"] == pytest.approx(0.7, abs=1e-9)
+    assert values["cm_high_v"] == pytest.approx(0.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("rails", [(0.6, 0.95), (0.95, 0.6)])
+def test_fs_common_mode_picks_the_worst_rail_in_either_order(tmp_path, rails):
+    fs_runs(tmp_path)
+    fs_file(tmp_path, "off", stage_record(None, wanted=0), cm_i=rails[0], cm_q=rails[1])
+    values = fs.common_modes({name: fs.held_values(tmp_path, name, fs.RECORD) for name in fs.RUNS})
+    assert values["cm_low_v"] == pytest.approx(0.6, abs=1e-9)
+    assert values["cm_high_v"] == pytest.approx(0.95, abs=1e-9)
+
+
+def hold_file(folder, cycles, cm_i, cm_q, vcm, second_low=0.4):
+    """A hold run: first-stage outputs and VCM pin per instant, the second stage swinging down to second_low."""
+    fs_file(folder, "hold", numpy.full(cycles, 0.1 + 0.05j), cm_i=cm_i, cm_q=cm_q, vcm=vcm)
+    path = folder / "fs_hold.txt"
+    lines = path.read_text().splitlines()
+    count = len(lines) - 1
+    second = numpy.linspace(0.9, second_low, count)
+    rows = [lines[0] + "".join(f" {name:>16}" for name in ("v(i2p)", "v(i2n)", "v(q2p)", "v(q2n)"))]
+    rows += [line + "".join(f" {value: .9e}" for value in (second[k], 1.8 - second[k], 0.9, 0.9)) for k, line in enumerate(lines[1:])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_fs_hold_reads_the_common_mode_against_the_vcm_pin(tmp_path):
+    # the VCM pin sags to 0.75 V and the Q common mode to 0.55 V in the same cycle: 0.2 V off the pin
+    cycles = 100
+    index = numpy.arange(cycles)
+    vcm = numpy.where(index >= 60, 0.75, 0.9)
+    cm_q = numpy.where(index == 70, 0.55, vcm + 0.04)
+    hold_file(tmp_path, cycles, cm_i=vcm + 0.03, cm_q=cm_q, vcm=vcm, second_low=0.05)
+    values = fs.hold_figures(tmp_path, cycles)
+    assert values["hold_cm_error_v"] == pytest.approx(0.2, abs=1e-9)
+    assert values["hold_cm_low_v"] == pytest.approx(0.55, abs=1e-9)
+    assert values["hold_cm_high_v"] == pytest.approx(0.94, abs=1e-9)
+    assert values["hold_vcm_low_v"] == pytest.approx(0.75, abs=1e-9)
+    assert values["hold_vcm_high_v"] == pytest.approx(0.9, abs=1e-9)
+    assert values["hold_out2_low_v"] < 0.06
+
+
+def test_fs_hold_error_follows_the_pin_not_0v9(tmp_path):
+    # a stage whose common mode follows a sagging pin is 0.03 V off it, not 0.15 V off 0.9 V
+    cycles = 60
+    vcm = numpy.linspace(0.9, 0.75, cycles)
+    hold_file(tmp_path, cycles, cm_i=vcm + 0.03, cm_q=vcm - 0.01, vcm=vcm)
+    assert fs.hold_figures(tmp_path, cycles)["hold_cm_error_v"] == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets", [(0.12, -0.02), (-0.02, 0.12), (-0.12, 0.02)])
+def test_fs_hold_error_is_the_largest_of_either_rail_and_sign(tmp_path, offsets):
+    cycles = 60
+    hold_file(tmp_path, cycles, cm_i=0.9 + offsets[0], cm_q=0.9 + offsets[1], vcm=0.9)
+    assert fs.hold_figures(tmp_path, cycles)["hold_cm_error_v"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_fs_hold_reads_from_its_first_cycle_after_the_dip(tmp_path):
+    # 0.3 V off the pin in the last cycle before the reading starts is not seen; in its first cycle it is
+    cycles = 60
+    for cycle, error in ((fs.HOLD_FROM - 1, 0.0), (fs.HOLD_FROM, 0.3)):
+        hold_file(tmp_path, cycles, cm_i=numpy.where(numpy.arange(cycles) == cycle, 0.6, 0.9), cm_q=0.9, vcm=0.9)
+        assert fs.hold_figures(tmp_path, cycles)["hold_cm_error_v"] == pytest.approx(error, abs=1e-9)
+    with pytest.raises(ValueError, match="ends before"):
+        fs.hold_figures(tmp_path, fs.HOLD_FROM)
+
+
+def test_fs_hold_fails_on_a_short_run(tmp_path):
+    hold_file(tmp_path, 60, cm_i=0.9, cm_q=0.9, vcm=0.9)
+    with pytest.raises(ValueError, match="outside the record"):
+        fs.hold_figures(tmp_path, 61)
+
+
+def test_fs_hold_fails_without_the_second_stage(tmp_path):
+    fs_file(tmp_path, "hold", numpy.zeros(60, complex))
+    with pytest.raises(ValueError, match="holds no i2p, i2n, q2p, q2n"):
+        fs.hold_figures(tmp_path, 60)
+
+
+def test_fs_hold_deck_runs_the_off_stimulus_for_its_cycles():
+    text = fs.hold_control(100)
+    end = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+    assert end == [pytest.approx(fs.first_sample() + 99 * fs.PERIOD + fs.PERIOD / 8, rel=1e-6)]
+    assert text.index(f"alterparam vdip={fs.HOLD_DIP}") < text.index("reset") < text.index("tran ")
+    assert "amp_" not in text
+    assert ".save v(i1p) v(i1n) v(q1p) v(q1n) v(vcm) v(i2p) v(i2n) v(q2p) v(q2n)" in text
+    assert "benches/stage1_next.sp" in fs.HOLD_CIRCUIT and "benches/stage1_load.sp" not in fs.HOLD_CIRCUIT
+    assert "benches/stage1_load.sp" in fs.CIRCUIT
+
+
+def test_fs_fails_without_the_vcm_pin(tmp_path):
+    fs_runs(tmp_path)
+    path = tmp_path / "fs_off.txt"
+    lines = [line.rsplit(None, 1)[0] for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="holds no vcm"):
+        fs.figures(tmp_path)
+
+
+def test_fs_names_the_common_modes_when_the_premise_fails(tmp_path):
+    fs_runs(tmp_path, supply_ring=0.31)
+    fs_file(tmp_path, "off", stage_record(None, wanted=0), cm_i=0.42)
+    with pytest.raises(ValueError, match="output common mode 0.420 to 0.900 V, VCM pin 0.900 to 0.900 V"):
+        fs.figures(tmp_path)

@@ -103,6 +103,16 @@ on the second stage's Q output. The peak of one record moves by more than
 0.1 V with the bitstream (0.723 V at ss_cold in run H), and the plan's
 rescaling for 15 % of margin is not done (swing_margin in signoff/pending).
 
+Rows fs_image and fs_psrr fail at ss, 1.62 V, 85 C with high res and cap,
+where signoff/crossed/margins.toml runs bench fs with six samples and a
+hold run (the whole second stage as load, 100 cycles, a dip of the VCM
+source). After the dip the first stage stays with every output near
+ground, and the premise check refuses sample 2 (rows
+fs_hold_cm_ss_lv_hot, fs_image_ss_lv_hot and fs_psrr_ss_lv_hot in
+signoff/pending). The modulator meets mod_tone and mod_swing there
+(-5.64 dBFS and 0.466 V, `signoff sim` of bench mod on commit 8c9ccdd's
+circuits, extracted).
+
 The three margins are also held at ff, 1.98 V, -40 C with low res and
 cap, the crossing where ota1's margin is lowest (design note 8), by
 signoff/crossed/margins.toml in CI: ota1 62.52, ota2 72.98 and the
