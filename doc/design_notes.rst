@@ -614,6 +614,136 @@ of image ratio, within 0.36 dB of run J, while samples 1 and 2 moved by
 1.27 and 1.44 dB in supply rejection (41.75 and 44.60 dB) and by 0.71 and
 1.26 dB in image ratio. Each took 8.8 to 9.1 CPU minutes.
 
+5.19 Common-mode control with the input pair off
+------------------------------------------------
+
+At ss, 1.62 V, 85 C with high res and cap the first stage fell into the
+state of note 5.12 in operation, some 40 cycles after reset. A trial deck
+showed it (commit 8c9ccdd, 2026-12-23, outside the project): the first
+stage with its clock generator and DAC driver on transistors, the whole
+second stage as its load, both decisions held at 1, VREFP and VREFN at
+1.075 and 0.725 V and VCM decoupled as in the core. Without mismatch the
+VCM pin fell from 0.90 V to between 0.75 and 0.82 V after cycle 47,
+sinking 90 to 150 uA, and the first-stage output common mode followed it
+to 0.78 to 0.80 V. With the mismatch of seed 3 the Q rail's common mode
+fell to 0.55 V at cycle 53. Bench fs did not show it. Its load was the
+second stage's sampling network alone, and its six samples held their
+output common mode between 0.88 and 0.98 V over 100 cycles at that
+crossing, though the premise check refused sample 2 (ring ratio 2.38 in
+the supply run).
+
+The trigger is the second stage. With the decisions held it has no loop,
+so it integrates the first stage's ring and its outputs reach the rails
+after some 45 cycles. Every switch sits in an isolated p-well tied to VCM,
+so a switch terminal near ground forward-biases its well and the pin sags
+behind its 1 kohm. With the second stage on a VCM source of its own, the
+first stage held a common mode of 0.936 V and the pin 0.899 V to cycle 100
+in the same trial deck, though there the second stage had not yet reached
+the rails.
+
+The first stage had no margin against that sag. Bench fs's deck with the
+VCM source ramped from 0.9 to 0.6 V over 100 cycles (no mismatch, trial
+run) showed the output common mode following the pin down to 0.72 V, with
+the tail node at 0.13 V. Below it every output fell to near ground and
+the stage then drew 130 to 190 uA through the pin by itself. The same
+ramp with the output current of note 5.18 taken back (replicas of 40 uA,
+nulling resistors of 3 um) fell at the same pin voltage, so that change
+is not the cause. The cause is the fold balance of note 5.12. The fixed
+fold sources carried 190 uA against a 100 uA sink, and the common-mode
+loop controlled only 50 uA, so once the input pair is off nothing can pull
+o1p down and the state holds itself.
+
+The common-mode loop now controls more than half the tail current. The
+fixed fold sources MP3 and MP4 carry 80 uA, under the 100 uA sink, and the
+common-mode sources MP3C and MP4C 160 uA. With the input pair off the
+loop turns MP3C off, the sink pulls o1p down and the outputs come back,
+so at VCM = 0.9 V the state no longer exists. Three times the controlled
+current raises the common-mode loop gain, and the trials below kept its
+margin (merged extraction with the sizes edited in its netlist, ota_loop
+at ff_hot, ota_step at ss_cold and the VCM ramp at ss, 1.62 V, 85 C with
+high res and cap, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common-mode loop
+     - crossover, ff_hot (MHz)
+     - cmfb_pm, ff_hot (deg)
+     - settling, ss_cold (ns)
+     - pin voltage at which the stage falls (V)
+   * - before (MC 50 uA, MP3C 50 uA)
+     - 61.3
+     - 49.79
+     - 26.72
+     - 0.72
+   * - MP3C 3.2 times MPD
+     - 143.3
+     - 21.36
+     - 27.68
+     - below 0.61
+   * - MPD 1:1, MC 160 uA at L = 0.75 um
+     - 136.3
+     - 44.56
+     - 27.80
+     -
+   * - the same, 1.2 kohm under MC and 19.2 kohm under its replica
+     - 55.2
+     - 49.27
+     - 28.02
+     - about 0.75
+   * - MPD 1:1, MC and its replica at L = 1.5 um
+     - 77.4
+     - 49.13
+     - 27.64
+     - about 0.64
+
+Mirroring MP3C from a smaller MPD lowered the pole of cmg and left 21
+degrees. A 1:1 mirror with MC at 160 uA kept more but missed 45 degrees. A
+source resistor under MC kept the margin but raised vcmb, so the sensed
+common mode could no longer turn MC off and the stage still fell, at
+about 0.75 V. MC and its replica at L = 1.5 um, whose gate capacitance
+divides the common-mode sense, kept 49.1 degrees and let go only near
+0.64 V, where the input pair cannot conduct at that corner whatever the
+loop does.
+
+That version is drawn: MP3 and MP4 with eight 8 um fingers at L = 1 um,
+MP3C, MP4C and MPD with eight 8 um fingers at L = 0.5 um, MC with ten
+4.8 um fingers at L = 1.5 um and its replica MNB6 with one 3.2 um finger,
+both in the same width bin. MC carries 15 times the replica, 150 uA, and
+the loop supplies the rest. In row N2 MNB6 sits between MT and the output
+trunk, MC right of MT, and the sinks MN9 and MN10 move out to 39.74 um.
+The cell keeps its width of 135.42 um and its pins, row P1 is 2 um
+lower, so the stage is now 668.95 um by 380.30 um, and DRC and LVS of
+signoff/stage1.toml pass.
+
+Bench fs now also has a hold run, which bench fs of
+signoff/crossed/margins.toml runs at ss, 1.62 V, 85 C with high res and
+cap for six samples, with the modulator bench at the same crossing. It
+loads the stage with the whole second stage, runs the off stimulus for
+100 cycles and dips the VCM source to 0.5 V for four cycles from cycle 16.
+It prints the output common modes, the VCM pin and the largest distance of
+a common mode from the pin from cycle 32 on, which row
+fs_hold_cm_ss_lv_hot holds to 0.1 V. On the circuits of commit 8c9ccdd
+the stage stayed in the state after the dip, at 0.60 V from the pin with
+the pin at 0.37 V (no mismatch, `signoff sim` of that bench).
+
+On the drawn amplifier (`signoff sim`, 2026-12-23, extracted stage) the six
+samples at that crossing read 40.98 to 44.12 dB of image ratio and 42.48
+to 46.51 dB of supply rejection, every one passing the premise check, and
+no common mode left the pin by more than 0.089 V from cycle 32 on. The
+stage drops during the dip and is back at its common mode within four
+cycles. The second stage's outputs reach the rails in the hold run and
+pull the pin down to between 0.67 and 0.87 V, and the first stage follows
+the pin. That drag comes from the second stage at its rails with the loop
+open. With the loop closed the modulator at that crossing kept every
+integrator within 0.47 V on the circuits of commit 8c9ccdd. Bench ota_loop read ota1 at 66.34 degrees in phase 1 and
+the common-mode loops at 49.24 degrees at ff_hot, bench ota_step 27.46 ns
+at ss_cold and row stage1_settle 27.84 ns there. The state also exists in
+ota2, whose fixed fold sources carry 60 uA against a 40 uA sink. In the
+hold run the second stage falls into it during the dip and leaves it
+afterwards. ota2 is not changed, and the row ota2_fold_balance of
+signoff/pending says so.
+
 6. Capacitor ratios
 ===================
 
@@ -1121,6 +1251,219 @@ holds in CI, and the common-mode loop's 49.0 degrees at ss 1.62 V 85 C.
 The slowest settling is 23.5 ns at ss 1.62 V 85 C with high res and cap.
 Each ota_loop case took 3.1 to 7.0 CPU minutes and each ota_step case 4.1
 to 5.6, three at a time.
+
+The first-stage amplifier of note 5.19 was run at the same corners on
+2026-12-23 (`make crossed CROSSED_BENCHES="ota_loop ota_step fs"` on the
+circuits of the commit that carries that note). Bench fs runs without
+mismatch there, with the hold run of signoff/crossed/margins.toml. The
+table gives ota1 in phase 1 and 2, ota2, the lowest common-mode loop,
+the settling, the image ratio and supply rejection, and the largest
+distance of a first-stage common mode from the VCM pin in the hold run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - ota1, ph1 (deg)
+     - ota1, ph2 (deg)
+     - ota2 (deg)
+     - common mode (deg)
+     - settling (ns)
+     - image (dB)
+     - supply (dB)
+     - hold, from the pin (V)
+     - hold, lowest pin (V)
+   * - ss 1.98 V -40 C
+     - 77.8
+     - 107.7
+     - 80.5
+     - 54.6
+     - 14.6
+     - 42.53
+     - 45.77
+     - 0.029
+     - 0.853
+   * - ss 1.62 V 85 C
+     - 84.0
+     - 120.0
+     - 90.6
+     - 49.2
+     - 19.3
+     - 43.77
+     - 44.27
+     - 0.037
+     - 0.897
+   * - ff 1.62 V 85 C
+     - 77.6
+     - 106.7
+     - 82.5
+     - 54.8
+     - 17.7
+     - 42.66
+     - 48.69
+     - 0.038
+     - 0.894
+   * - ff 1.98 V -40 C
+     - 70.1
+     - 101.7
+     - 77.0
+     - 59.2
+     - 15.2
+     - 42.50
+     - 46.17
+     - 0.019
+     - 0.900
+   * - ss 1.62 V -40 C, res and cap low
+     - 80.9
+     - 117.9
+     - 91.5
+     - 51.7
+     - 19.0
+     - 41.36
+     - 36.12
+     - 0.038
+     - 0.902
+   * - ff 1.98 V 85 C, res and cap high
+     - 73.9
+     - 103.1
+     - 82.7
+     - 59.4
+     - 20.0
+     - 43.59
+     - 47.29
+     - 0.040
+     - 0.828
+   * - sf 1.8 V 27 C
+     - 78.7
+     - 108.0
+     - 82.2
+     - 57.6
+     - 16.2
+     - 42.54
+     - 45.62
+     - 0.021
+     - 0.902
+   * - fs 1.8 V 27 C
+     - 75.5
+     - 105.7
+     - 81.2
+     - 48.6
+     - 15.6
+     - 42.29
+     - 49.06
+     - 0.033
+     - 0.896
+   * - ff 1.98 V -40 C, res and cap low
+     - 66.4
+     - 100.5
+     - 73.0
+     - 54.6
+     - 11.5
+     - 41.34
+     - 44.64
+     - 0.019
+     - 0.900
+   * - ff 1.62 V -40 C, res and cap low
+     - 76.9
+     - 105.6
+     - 77.4
+     - 54.4
+     - 14.1
+     - 41.47
+     - 46.40
+     - 0.034
+     - 0.898
+   * - ff 1.62 V 85 C, res and cap low
+     - 73.9
+     - 106.4
+     - 79.3
+     - 49.4
+     - 13.7
+     - 41.54
+     - 44.80
+     - 0.043
+     - 0.894
+   * - ss 1.98 V -40 C, res and cap high
+     - 80.9
+     - 108.2
+     - 83.1
+     - 59.6
+     - 18.5
+     - 43.46
+     - 47.05
+     - 0.028
+     - 0.855
+   * - ss 1.98 V 85 C, res and cap high
+     - 79.9
+     - 108.4
+     - 85.4
+     - 54.4
+     - 19.2
+     - 43.41
+     - 44.95
+     - 0.026
+     - 0.895
+   * - ss 1.62 V 85 C, res and cap high
+     - 88.5
+     - 120.0
+     - 93.2
+     - 55.8
+     - 23.8
+     - 42.13
+     - 45.77
+     - 0.035
+     - 0.897
+   * - tt 1.98 V -40 C
+     - 73.0
+     - 103.8
+     - 77.8
+     - 57.0
+     - 14.8
+     - 42.52
+     - 46.63
+     - 0.032
+     - 0.865
+   * - tt 1.98 V 85 C
+     - 73.0
+     - 104.4
+     - 80.3
+     - 52.0
+     - 15.3
+     - 42.39
+     - 46.02
+     - 0.027
+     - 0.895
+   * - tt 1.62 V -40 C
+     - 85.8
+     - 113.5
+     - 86.2
+     - 57.9
+     - 19.5
+     - 42.68
+     - 43.30
+     - 0.032
+     - 0.900
+   * - tt 1.62 V 85 C
+     - 81.4
+     - 112.2
+     - 86.0
+     - 52.5
+     - 18.1
+     - 41.82
+     - 46.06
+     - 0.037
+     - 0.896
+
+Every case meets its rows and every sample passed the premise check. The
+smallest margins are ota1's 66.4 degrees at ff 1.98 V -40 C with low res
+and cap, the common-mode loop's 48.6 degrees at fs 1.8 V 27 C and the
+supply rejection of 36.12 dB at ss 1.62 V -40 C with low res and cap. No
+first-stage common mode left the VCM pin by more than 0.043 V after the
+dip. In four cases the second stage came within 0.17 V of ground in the
+hold run and pulled the pin down to between 0.83 and 0.87 V, and the
+first stage followed it. Each ota_loop case took 1.4 to 2.2 CPU minutes, each ota_step
+case 1.2 to 1.4 and each fs case 4.8 to 5.9, three at a time.
 
 9. Drawn first stage
 ====================

@@ -341,6 +341,13 @@ extracted netlist or the bench code. The table gives what covers each.
      - Output-stage current doubled, nulling resistor 2.5 um (design note
        5.18).
      - Bench ota_loop inside both stages; row ota_pm_ff_hv_cold.
+   * - T11
+     - high
+     - At ss, 1.62 V, 85 C the first stage fell into the state of T5 some
+       40 cycles after reset, once its VCM pin sagged.
+     - The common-mode loop controls 160 of the 240 uA fold current
+       (design note 5.19).
+     - Row fs_hold_cm_ss_lv_hot.
 
 5. Review of the third phase
 ============================

@@ -34,15 +34,15 @@ set bias {
     MB4   nfet_01v8      vbpo  ibias 2    1    8
     MNB3  nfet_01v8      vbcn  vbcn  1    3.5  1
     MNB5  nfet_01v8      vbno  vbno  1.5  0.25 4
-    MNB6  nfet_01v8      vcmb  vcmb  0.8  0.75 2
-    MC    nfet_01v8      cmg   cmc   4    0.75 2
+    MNB6  nfet_01v8      vcmb  vcmb  3.2  1.5  1
+    MC    nfet_01v8      cmg   cmc   4.8  1.5  10
     MPB1  pfet_01v8      vbp   vbp   8    1    1
     MPB2  pfet_01v8_lvt  vbcp  vbcp  0.85 0.6  1
     MPB3  pfet_01v8      vbcn  vbp   8    1    1
     MPB4  pfet_01v8      vbpo  vbpo  2    0.15 4
     MPB5  pfet_01v8      vbno  vbp   8    1    8
     MPB6  pfet_01v8      vcmb  vbp   8    1    1
-    MPD   pfet_01v8      cmg   cmg   10   0.5  2
+    MPD   pfet_01v8      cmg   cmg   8    0.5  8
 }
 
 # Fixed sizes, CMFB capacitors and switches
@@ -569,13 +569,21 @@ set npgap 2.2
 # Row N2: tail, sinks and NMOS bias
 set yN2 3.0
 nmos MT nfet_01v8 $tail_w 1 $tail_nf 0 c $yN2 b 0
-set xl [ring MT l]
-foreach name {MC MB4 MB2} {
+
+# The output trunks cross this row at the x that the stage wiring
+# expects, so MNB6 sits inside them and MB4 outside.
+set xout -14.02
+bdev MNB6 [expr {[ring MT l] - $gap}] r $yN2 b
+if {[ring MNB6 l] < $xout + $gap / 2} {
+    error "MNB6 reaches the output trunk at x = $xout"
+}
+set xl [expr {$xout + $gap / 2}]
+foreach name {MB4 MB2 MNB5 MNB3} {
     bdev $name [expr {$xl - $gap}] r $yN2 b
     set xl [ring $name l]
 }
 set xr [ring MT r]
-foreach name {MB0 MNB3 MNB5 MNB6 MB1} {
+foreach name {MB0 MC MB1} {
     bdev $name [expr {$xr + $gap}] l $yN2 b
     set xr [ring $name r]
 }
@@ -641,8 +649,8 @@ foreach name {MPB5} {
     set xr [ring $name r]
 }
 set edge [expr {max(-$xl, $xr) + $gap}]
-set edge [expr {[twin pmos {MP3C MP4C} pfet_01v8 10 0.5 2 $edge $yP1 t] + $gap}]
-twin pmos {MP3 MP4} pfet_01v8 7.6 1 20 $edge $yP1 t
+set edge [expr {[twin pmos {MP3C MP4C} pfet_01v8 8 0.5 8 $edge $yP1 t] + $gap}]
+twin pmos {MP3 MP4} pfet_01v8 8 1 8 $edge $yP1 t
 
 # Switch rows: four transmission-gate columns a side, outer to inner
 set swx  {-44.3 -39.5 -34.7 -29.9}
@@ -683,7 +691,6 @@ set ySN [expr {max([top SWN01], [top SWN21])}]
 # Capacitors and nulling resistors: CRL, CLS and CM in the top row,
 # CRC, RZ and CS under them
 set mimedge 0.2
-set xout    [R [expr {([ring MC l] + [ring MB4 r]) / 2.0}]]
 set yband   [expr {$ySN + 0.95}]
 set yC2     [expr {$yband + 1.6}]
 
@@ -792,9 +799,9 @@ foreach side {1 2} {
     bars $mpo
     gate $mpo b $o1
 
-    sd $mp3 [alt 20 rail $fold] [list $fold b]
+    sd $mp3 [alt 8 rail $fold] [list $fold b]
     set yf [by $mp3 $fold]
-    sd $mp3c [list rail $fold rail] [list $fold [expr {$yf - [lindex [D $mp3c stripes] 1 1]}]]
+    sd $mp3c [alt 8 rail $fold] [list $fold [expr {$yf - [lindex [D $mp3c stripes] 1 1]}]]
     gate $mp3c b cmg
     gate $mp3 b vbp
     set xm [sx $mp3c 1]
@@ -1006,29 +1013,38 @@ if {[llength $rsw]} {
 route vbpo [T vbpo] [list [list [sx MB4 1] [by MB4 vbpo]] [list [sx MPB4 1] [by MPB4 vbpo]] \
     {*}[extra vbpo] {*}[sw 1 0 L] {*}[sw 2 0 L]]
 
-route vbno [T vbno] [list [list [sx MPB5 1] [by MPB5 vbno]] [list [sx MNB5 1] [by MNB5 vbno]] \
+# The MPB5 drop takes its second drain, which lies between MP6 and MPO2
+route vbno [T vbno] [list [list [sx MPB5 3] [by MPB5 vbno]] [list [sx MNB5 1] [by MNB5 vbno]] \
     {*}[extra vbno] {*}[sw 1 1 L] {*}[sw 2 1 L]]
 
-route vcmb [T vcmb] [list [list [sx MPB6 1] [by MPB6 vcmb]] [list [sx MNB6 1] [by MNB6 vcmb]] \
+# MNB6 is tapped on its diode strap under the MPB6 drain, because two
+# drops side by side would leave a metal3 notch at the track
+set xv [sx MPB6 1]
+route vcmb [T vcmb] [list [list $xv [by MPB6 vcmb]] [list $xv [lindex [D MNB6 gate] 0]] \
     {*}[extra vcmb] {*}[sw 1 3 L] {*}[sw 2 3 L]]
 
 route vcm [T vcm] [concat [sw 1 2 L] [sw 2 2 L]]
 pin vcm [sw 1 2 x] [T vcm]
 
+# cmg rises from the MC drain under MP4C, and the same x mirrored taps MP3C
 set yg [lindex [D MPD gate] 0]
-set xc [sx MC 1]
-gext MP3C cmg $xc
-set xc4 [freex cmg [sx MP4C 0] [sx MP4C end] $yg $yg]
-gext MP4C cmg $xc4
-route cmg $yg [list [list $xc [by MC cmg]] [list $xc $yg] [list $xc4 $yg] [list 0 $yg]]
+set xc [sx MC 5]
+route cmg $yg [list [list $xc [by MC cmg]] [list $xc $yg] [list [expr {-$xc}] $yg] [list 0 $yg]]
 
-gext MC cmc [sx MC 0]
-route cmc [T cmc] [list [list [sx MC 0] [lindex [D MC gate] 0]] {*}[extra cmc] \
+# cmc rises under the cmc trunk of the n-half switch column
+set xmc [lindex [sw 2 3 R] 0 0]
+route cmc [T cmc] [list [list $xmc [lindex [D MC gate] 0]] {*}[extra cmc] \
     {*}[sw 1 3 R] {*}[sw 2 3 R]]
 
+# The MB1 drain lies under the outer end of the MP4 gate, and the same x
+# mirrored taps MP3
 set xb [sx MB1 1]
-route vbp [T vbp] [list [list $xb [by MB1 vbp]] [list $xb [lindex [D MP3 gate] 0]] \
-    [list [expr {-$xb}] [lindex [D MP4 gate] 0]] \
+lassign [D MP4 gate] - g1 g2
+if {$xb < $g1 || $xb > $g2} {
+    error "MB1 drain at x = $xb misses the MP4 gate"
+}
+route vbp [T vbp] [list [list $xb [by MB1 vbp]] [list $xb [lindex [D MP4 gate] 0]] \
+    [list [expr {-$xb}] [lindex [D MP3 gate] 0]] \
     {*}[lmap d {MPB1 MPB3 MPB5 MPB6} {list [lindex [D $d pads] 0 0] [lindex [D $d gate] 0]}]]
 
 route vbcp [T vbcp] [list [list [lindex [D MP5 pads] 0 0] [lindex [D MP5 gate] 0]] \

@@ -89,12 +89,12 @@ C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=vcmb}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdda}
 T {10 uA into the CMFB replica} 660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNB6 L=0.75 W=1.6 nf=2 mult=1 ad=0.232 as=0.464 pd=2.18 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNB6 L=1.5 W=3.2 nf=1 mult=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l49 lab=vcmb}
 C {lab_pin.sym} 580 400 0 0 {name=l50 lab=vcmb}
 C {lab_pin.sym} 620 430 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l52 lab=vss}
-T {replica of MC at 1/5} 660 390 0 0 0.2 0.2 {}
+T {replica of MC at 1/15, its finger in the same width bin as MC's} 660 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MT L=1 W=56 nf=28 mult=1 ad=8.12 as=8.7 pd=64.12 ps=68.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l53 lab=tail}
 C {lab_pin.sym} 580 600 0 0 {name=l54 lab=ibias}
@@ -113,42 +113,42 @@ C {lab_pin.sym} 580 1000 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 620 1030 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 620 1000 0 0 {name=l64 lab=vss}
 T {LVT pair, gm1 sets the phase-2 crossover} 660 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3 L=1 W=152 nf=19 mult=1 ad=23.2 as=23.2 pd=165.8 ps=165.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP3 L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 580 1200 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 620 1230 0 0 {name=l67 lab=foldp}
 C {lab_pin.sym} 620 1200 0 0 {name=l68 lab=vdda}
-T {fixed fold source, 8 um fingers like MPB1, long for low noise} 660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MP4 L=1 W=152 nf=19 mult=1 ad=23.2 as=23.2 pd=165.8 ps=165.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed fold source 80 uA, under the 100 uA sink, so the CMFB can pull o1p down with the pair off; 8 um fingers like MPB1, long for low noise} 660 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MP4 L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l69 lab=vdda}
 C {lab_pin.sym} 580 1400 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 620 1430 0 0 {name=l71 lab=foldn}
 C {lab_pin.sym} 620 1400 0 0 {name=l72 lab=vdda}
-T {fixed fold source, 8 um fingers like MPB1, long for low noise} 660 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MP3C L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed fold source 80 uA, under the 100 uA sink, so the CMFB can pull o1n down with the pair off; 8 um fingers like MPB1, long for low noise} 660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=MP3C L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l73 lab=vdda}
 C {lab_pin.sym} 580 1600 0 0 {name=l74 lab=cmg}
 C {lab_pin.sym} 620 1630 0 0 {name=l75 lab=foldp}
 C {lab_pin.sym} 620 1600 0 0 {name=l76 lab=vdda}
-T {CMFB share of the fold current} 660 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MP4C L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CMFB share of the fold current, 160 uA, more than half the tail: the CM loop keeps control with the pair off} 660 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MP4C L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 580 1800 0 0 {name=l78 lab=cmg}
 C {lab_pin.sym} 620 1830 0 0 {name=l79 lab=foldn}
 C {lab_pin.sym} 620 1800 0 0 {name=l80 lab=vdda}
-T {CMFB share of the fold current} 660 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPD L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CMFB share of the fold current, 160 uA, more than half the tail: the CM loop keeps control with the pair off} 660 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPD L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} 980 0 0 0 {name=l82 lab=cmg}
 C {lab_pin.sym} 1020 30 0 0 {name=l83 lab=cmg}
 C {lab_pin.sym} 1020 0 0 0 {name=l84 lab=vdda}
-T {CMFB diode, 1:1 with MP3C} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MC L=0.75 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMFB diode, 1:1 with MP3C, so the pole of its gate stays high} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MC L=1.5 W=48 nf=10 mult=1 ad=6.96 as=8.352 pd=50.9 ps=61.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l85 lab=cmg}
 C {lab_pin.sym} 980 200 0 0 {name=l86 lab=cmc}
 C {lab_pin.sym} 1020 230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l88 lab=vss}
-T {CMFB transconductor, gm up: the sampling-phase CM loop gains phase as it speeds up} 1060 190 0 0 0.2 0.2 {}
+T {CMFB transconductor, 150 uA; long, so its gate divides the CM sense and the CM crossover stays near 60 MHz at ff_hot} 1060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP5 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l89 lab=foldp}
 C {lab_pin.sym} 980 400 0 0 {name=l90 lab=vbcp}

@@ -103,15 +103,11 @@ on the second stage's Q output. The peak of one record moves by more than
 0.1 V with the bitstream (0.723 V at ss_cold in run H), and the plan's
 rescaling for 15 % of margin is not done (swing_margin in signoff/pending).
 
-Rows fs_image and fs_psrr fail at ss, 1.62 V, 85 C with high res and cap,
-where signoff/crossed/margins.toml runs bench fs with six samples and a
-hold run (the whole second stage as load, 100 cycles, a dip of the VCM
-source). After the dip the first stage stays with every output near
-ground, and the premise check refuses sample 2 (rows
-fs_hold_cm_ss_lv_hot, fs_image_ss_lv_hot and fs_psrr_ss_lv_hot in
-signoff/pending). The modulator meets mod_tone and mod_swing there
-(-5.64 dBFS and 0.466 V, `signoff sim` of bench mod on commit 8c9ccdd's
-circuits, extracted).
+Bench fs and the modulator also run at ss, 1.62 V, 85 C with high res
+and cap, in signoff/crossed/margins.toml, with six first-stage samples and
+a hold run (the whole second stage as load, 100 cycles, a dip of the VCM
+source), whose row fs_hold_cm_ss_lv_hot holds every first-stage common
+mode within 0.1 V of the VCM pin after the dip (design note 5.19).
 
 The three margins are also held at ff, 1.98 V, -40 C with low res and
 cap, the crossing where ota1's margin is lowest (design note 8), by
@@ -203,8 +199,8 @@ Magic and KLayout DRC, LVS against layout/stage1.spice (the stage without
 the estimated wire loads of spice/stage1.spice) and C-only extraction,
 with row stage1_settle simulated on the extraction. The bias cell, which
 its bench also holds, is checked there too (48.39 um by 26.72 um, design
-note 9.10), and the modulator configuration simulates its extraction. It is 673.95 um by
-380.30 um (0.256 mm^2) with 420 MIM instances, 400 of them in sc1. The
+note 9.10), and the modulator configuration simulates its extraction. It is 668.95 um by
+380.30 um (0.254 mm^2) with 420 MIM instances, 400 of them in sc1. The
 fixed plates of both rails (Ci, Cs, Cdac, Cd and Cc) sit in two arrays,
 one above the rails for the n sides and its point mirror below them for
 the p sides. In each array the plates of a capacitor's I and Q copies sit
