@@ -735,10 +735,13 @@ stage drops during the dip and is back at its common mode within four
 cycles. The second stage's outputs reach the rails in the hold run and
 pull the pin down to between 0.67 and 0.87 V, and the first stage follows
 the pin. That drag comes from the second stage at its rails with the loop
-open. With the loop closed the modulator at that crossing kept every
-integrator within 0.47 V on the circuits of commit 8c9ccdd. Bench ota_loop read ota1 at 66.34 degrees in phase 1 and
+open. With the loop closed the modulator at that crossing keeps every
+integrator within 0.432 V (-5.59 dBFS, CI run N of the README), as it
+did on the circuits of commit 8c9ccdd (0.466 V). Bench ota_loop read ota1 at 66.34 degrees in phase 1 and
 the common-mode loops at 49.24 degrees at ff_hot, bench ota_step 27.46 ns
-at ss_cold and row stage1_settle 27.84 ns there. The state also exists in
+at ss_cold and row stage1_settle 27.84 ns there. Power at tt rose from
+10.40 to 10.81 mW (CI run N), because MPD and MC now carry 150 to 160 uA
+instead of 50. The state also exists in
 ota2, whose fixed fold sources carry 60 uA against a 40 uA sink. In the
 hold run the second stage falls into it during the dip and leaves it
 afterwards. ota2 is not changed, and the row ota2_fold_balance of

@@ -26,8 +26,8 @@ CIRCUIT  = ("spice/stage1.spice", "benches/stage1.sp", "benches/stage1_load.sp")
 # included, and runs the off stimulus on for some tens of cycles. With the
 # decisions held the second stage has no loop, so its outputs grow towards
 # the rails and draw current through the VCM pin. The VCM source also dips
-# to 0.5 V for four cycles from cycle 16, which leaves a stage that has a
-# state with both outputs near ground in that state, dragging the pin
+# to 0.5 V for four cycles from cycle 16. A stage with a self-holding state
+# of both outputs near ground stays in it after the dip and drags the pin
 # itself. The common modes are read from cycle 32, after the dip.
 HOLD_CIRCUIT = ("spice/stage1.spice", "spice/stage2.spice", "benches/stage1.sp", "benches/stage1_next.sp")
 HOLD_DIP     = 0.4
