@@ -148,7 +148,7 @@ C {lab_pin.sym} 1020 170 0 0 {name=l85 lab=cmg}
 C {lab_pin.sym} 980 200 0 0 {name=l86 lab=cmc}
 C {lab_pin.sym} 1020 230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l88 lab=vss}
-T {CMFB transconductor, 150 uA; long, so its gate divides the CM sense and the CM crossover stays near 60 MHz at ff_hot} 1060 190 0 0 0.2 0.2 {}
+T {CMFB transconductor, 150 uA; long, so its gate divides the CM sense and the CM crossover stays near 75 MHz at ff_hot} 1060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MP5 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l89 lab=foldp}
 C {lab_pin.sym} 980 400 0 0 {name=l90 lab=vbcp}
